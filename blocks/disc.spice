@@ -6,8 +6,8 @@ mtail_signal tail_signal ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2
 mtail_threshold tail_threshold ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA, 2x bias
 
 * signal and threshold pairs
-msignal_p left inp tail_signal vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; area for offset under 3 mV
-msignal_n right inn tail_signal vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; area for offset under 3 mV
+msignal_p left inp tail_signal vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; area aimed at 3 mV offset sigma, no mismatch run yet
+msignal_n right inn tail_signal vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; area aimed at 3 mV offset sigma, no mismatch run yet
 mthreshold_p right vth tail_threshold vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches the signal pair
 mthreshold_n left vcm tail_threshold vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches the signal pair
 

@@ -80,16 +80,24 @@ def test_worst_refuses_a_missing_value():
         corners.worst({"tt": 1.0, "ss_hot": float("nan")}, "max")
 
 
-def test_table_reader_interpolates():
-    table = gmid.load(os.path.join(HERE, "cases", "pfet_table.csv"))
+@pytest.fixture
+def pfet_table(tmp_path):
+    path = tmp_path / "pfet.csv"
+    rows = [[0.6, 1e-6, 2e-5], [0.7, 1e-5, 1e-4], [0.8, 1e-4, 5e-4]]
+    gmid.write(path, "pfet_01v8", 0.5, 10, rows)
+    return path
+
+
+def test_table_reader_interpolates(pfet_table):
+    table = gmid.load(pfet_table)
     assert table.device == "pfet_01v8"
     assert table.at_gm_id(15.0, "id_w") == pytest.approx(5.5e-7, rel=1e-6)
     with pytest.raises(gmid.TableError):
         table.at_gm_id(40.0, "id_w")
 
 
-def test_table_reader_refuses_a_garbled_table(tmp_path):
-    text = open(os.path.join(HERE, "cases", "pfet_table.csv")).read()
+def test_table_reader_refuses_a_garbled_table(pfet_table, tmp_path):
+    text = pfet_table.read_text()
     bad = tmp_path / "bad.csv"
     bad.write_text(text.replace("1e-05,", "ten,", 1))
     with pytest.raises(gmid.TableError, match="not numeric"):
