@@ -15,11 +15,20 @@ tables:
 	$(PYTHON) -m goplex.gmid --out goplex/tables
 	$(PYTHON) -m goplex.delay --out goplex/tables
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/channel.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 build:
 	mkdir -p build
+
+.PHONY: layout crossings
+
+layout:
+	$(PYTHON) layout/csa_pair.py build/layout/csa_pair.gds
+
+crossings: rtl
+	$(PYTHON) -m goplex.crossings --out doc/crossings_table.rst

@@ -4,7 +4,6 @@
 * input device
 * The source and well sit on vq, so the input idles one V_SG below the quiet rail.
 xinput fold in vq vq sky130_fd_pr__pfet_01v8 w=1000 l=0.3 nf=50 ad=145 as=145 pd=1029 ps=1029 ; 0.5 uA/um, weak to moderate inversion, near Cdet/3
-cwire_fold fold vss 30f ; wire estimate
 
 * fold
 * The sink sets the input current at its own value less the load, so an overload can take at most the load current more from vq.
@@ -14,7 +13,6 @@ xcascode_n out vcn fold vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 
 * output load
 xload load pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42 ps=42 ; 40 uA at its 0.25 V drop
 xcascode_p out pc load vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=7 as=7 pd=50 ps=50 ; long for gain
-cwire_out out vss 20f ; wire estimate
 
 * bias legs
 xleg_pb pb_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA
@@ -30,15 +28,17 @@ xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * The mirrors into the fold and the output multiply the current noise of their diodes and legs by up to 55,
 * so every such gate sits behind a series resistance and a MOS capacitor.
 * The bypass switches close while rst is high, so the biases settle at the speed of the diodes during start-up.
-* The sink and cascode gates need megohms, taken from triode pfets with a gate at vss and their own well on the diode side.
+* The sink gate needs megohms, taken from triode pfets with a gate at vss and their own well on the diode side.
 * Triode nfets with a gate at vdd stopped the operating point from converging at ss and 85 C.
 xfilter_ib0 ib vss ib_half ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
 xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap_ib0 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF in two, beside the sink gate
 xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfilter_vcn0 vcn_raw vss vcn_half vcn_raw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
-xfilter_vcn1 vcn_half vss vcn vcn_raw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A triode pfet on the cascode gate conducted only while vcn_raw was well above threshold, so a gate left low
+* at the end of reset stayed low and railed the output. The poly resistors conduct both ways.
+xfilter_vcn0 vcn_raw vcn_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
+xfilter_vcn1 vcn_half vcn vss sky130_fd_pr__res_high_po w=0.35 l=150
 xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap_vcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 xfilter_pb0 pb_raw pb_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two

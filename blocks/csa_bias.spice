@@ -4,9 +4,6 @@
 xdiode_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
 xdiode_ifb ifb ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 nA, twice each tail
 xdiode_ifb_fast ifb_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34 ps=34 ; 4 uA, twice each tail
-cwire_ib ib vss 30f ; wire estimate
-cwire_ifb ifb vdd 30f ; wire estimate
-cwire_ifb_fast ifb_fast vdd 30f ; wire estimate
 
 * separate nfet bias for each csa
 * The fold sinks hang on their bias line with about 1 pF of gate-drain capacitance, so a shared line would carry one csa's signal into the other.

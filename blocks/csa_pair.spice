@@ -6,8 +6,6 @@ xbias ib ifb ifb_fast ib_main ib_replica vdd vss csa_bias
 * amplifiers
 xmain det_in sig sig vq csa_rst fb_fast ib_main ifb ifb_fast vdd vss csa
 xreplica replica_in ref ref vq csa_rst fb_fast ib_replica ifb ifb_fast vdd vss csa
-cwire_det det_in vss 50f ; wire estimate, pad to input
-cwire_replica replica_in vss 50f ; wire estimate, matches the main input
 
 xdummy replica_in det_ref csa_dummy
 .ends csa_pair
