@@ -51,7 +51,7 @@ xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset
-xcf fb in sky130_fd_pr__cap_mim_m3_1 w=11 l=11.05 ; 250 fF
+xcf fb in sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.45 ; 225 fF, the drawn input-to-output coupling adds about 25 fF
 xreset fb rst in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; minimum, low injection
 
 * start-up clamp

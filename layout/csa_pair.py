@@ -489,7 +489,7 @@ def build_csa():
         Mos("xhalf", n, "in copy vss vss", 1, 4),
         Mos("xclamp_low", n, "in in out vss", 0.42, 1),
         Mos("xreset", n, "out rst in vss", 0.5, 0.15),
-        Mim("out", "in", 11, 11.05),
+        Mim("out", "in", 10.4, 10.45),
     ])
     foot = lower.low - 1.0
     ports = risers(canvas, ["vss", "fold", "in", "out", "rst", "fast", "ib", "ifb", "ifb_fast", "vdd"],
