@@ -7,17 +7,19 @@ xtail_threshold tail_threshold ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.3
 
 * signal and threshold pairs
 * lvt keeps the tails at 0.25 V or more at ss and -20 C with the inputs at 0.85 V.
-xsignal_p left inp tail_signal vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 20 um2 per device for about 3 mV of offset over both pairs
-xsignal_n right inn tail_signal vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xthreshold_p right vth tail_threshold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xthreshold_n left vcm tail_threshold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsignal_p left inp tail_signal vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 80 um2 per device for 1.2 mV of offset over both pairs
+xsignal_n right inn tail_signal vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xthreshold_p right vth tail_threshold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xthreshold_n left vcm tail_threshold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * first stage load
 * The plain pfet needs about 1.1 V of vsg here, which left the second stage without a tail at ss and -20 C.
-xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xboost_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 0.7 of the diode, gain without latching
-xboost_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* The loads' mismatch dominated the offset, so they are twice as long at the same W/L. A longer
+* load halves it again but doubles the delay at 5 mV of overdrive.
+xload_left left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_right right right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_left left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 0.7 of the diode, gain without latching
+xboost_right right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cwire_left left vss 10f ; wire estimate
 cwire_right right vss 10f ; wire estimate
 
@@ -35,10 +37,14 @@ xsink sink sink vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 xpull decide sink vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hysteresis
-* A fraction of a microampere is steered to the side that trig already favours, so the trip point moves by twice that current over the pair gm.
-xhysteresis steer ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 1/30 of the bias
-xhold_high left trig steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_low right decide_b steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A small copy of one load feeds the other side that trig already favours, about 1/60 of the
+* load current, so the trip point moves by about 2 mV. It scales with the load current, because a
+* fixed steered current latched the comparator at low supply while the pairs were starved,
+* and the operating point then failed under source stepping.
+xhyst_left hyst_right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for matching
+xhold_high right decide_b hyst_right vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhyst_right hyst_left right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold_low left trig hyst_left vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverters
 xinvert_n decide_b decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
