@@ -1,33 +1,36 @@
 .subckt rail vq ib vdd vss
 
 * bias
-xdiode_ib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA, unit of the nfet mirrors
+* The nfet cascodes take their gate from ib, one resistor drop above the mirror diode, so it is referred to vss.
+* A cascode bias fed from a vdd-referred pfet moved with every supply step and carried the step into the gate sink.
+xdiode_ib ib_low ib_low vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA, unit of the nfet mirrors
+xcascode_drop ib ib_low vss sky130_fd_pr__res_high_po w=0.35 l=35 ; 35 kohm, 0.35 V of cascode headroom, ib stays near 1 V for the bias block's output
+xcascode_bypass vss ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF against the cascodes' gate-drain coupling
 cwire_ib ib vss 20f ; wire estimate
 
 * gate diode of the source
 * The gate node follows vdd, and every femtofarad from it to a vss-referred node passes ten times its charge into vq on a supply step, so its sink is cascoded and small.
-xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=29 pd=206 ps=206 ; 113 uA, low threshold leaves the cascoded sink about 1 V
-xgate_casc gate cascode_n gate_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small drain, about 5 fF to vss
-xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=90.4 l=2 nf=10 ad=13 as=13 pd=94 ps=94 ; 113 uA, long for output resistance
+xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=29 pd=206 ps=206 ; 127 uA, low threshold leaves the cascoded sink about 1 V
+xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low threshold leaves the sink 0.3 V, about 10 fF to vss
+xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=101.7 l=2 nf=10 ad=14.7 as=14.7 pd=105 ps=105 ; 127 uA, enough source current for the shunt at ss, -20 C and 1.71 V; long for output resistance
 
 * source bias low-pass
-* The source current is 113 times ib, so the bias line noise would reach vq as current noise well above its budget.
+* The source current is 127 times ib, so the bias line noise would reach vq as current noise well above its budget.
 * Every mirror of ib in the rail takes the filtered copy.
 * The corner sits near 150 kHz, because the rail has no start-up control to bypass a slower filter.
-xfilter0 ib ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
+xfilter0 ib_low ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
 xfilter1 ib_half ib_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135
 xfilter_cap vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF beside the sink gate
 cwire_gate gate vss 3f ; wire estimate, local
 
 * cascode biases
 xcasc_p_diode cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA, leaves the source about 0.2 V at 1.8 V
-xcasc_p_sink cascode_p ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+xcasc_p_sink_casc cascode_p ib cascode_p_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; its drain follows vdd, so the shared mirror gate is shielded
+xcasc_p_sink cascode_p_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
 xcasc_p_bypass vdd cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF to vdd against the cascode's gate-drain capacitance
-xcasc_n_src cascode_n cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 5 uA
-xcasc_n_diode cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * source
-xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; 1.13 mA in four quarters, 13 times the diode, weak inversion for a low drop
+xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; 1.27 mA in four quarters, 13 times the diode, weak inversion for a low drop
 xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
 xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
 xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
