@@ -3,7 +3,7 @@ pile-up: a second pulse between the first trigger and the hold
 * trim_code comes from the channel's own search, run before this deck by goplex/chain.py
 .param trim_code = 1
 .param threshold_fc = 2
-.param first_event = 1595.5n
+.param first_event = 3595.5n
 .param second_event = {first_event+75n}
 .param clean_event = {first_event+700n}
 
@@ -22,28 +22,28 @@ idet_clean strip 0 pwl(0 0 {clean_event} 0 {clean_event+1n} {10*unit_current} {c
 
 .control
 save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(hold_p) v(hold_n) v(pd_hold) v(pd_rst) v(trig) v(valid) v(pileup)
-tran 0.2n 3000n
+tran 0.2n 5000n
 .include benches/include/event_vectors.sp
 
-set window_at = 1590n
-set drift_at = 1390n
+set window_at = 3590n
+set drift_at = 3390n
 .include benches/include/event_window.sp
 
 * the second raw edge must come after the first has fallen and before the hold
-meas tran first_fall when v(trig)=0.9 fall=1 td=1590n
-meas tran second_rise when v(trig)=0.9 rise=2 td=1590n
-meas tran hold_rise when v(pd_hold)=0.9 rise=1 td=1590n
+meas tran first_fall when v(trig)=0.9 fall=1 td=3590n
+meas tran second_rise when v(trig)=0.9 rise=2 td=3590n
+meas tran hold_rise when v(pd_hold)=0.9 rise=1 td=3590n
 if (second_rise le first_fall) or (second_rise ge hold_rise)
   echo Error: the second pulse does not fall between the first trigger and the hold
 end
 
 * pileup sampled at the middle of each valid strobe
-meas tran valid_first_rise when v(valid)=0.9 rise=1 td=1590n
-meas tran valid_first_fall when v(valid)=0.9 fall=1 td=1590n
+meas tran valid_first_rise when v(valid)=0.9 rise=1 td=3590n
+meas tran valid_first_fall when v(valid)=0.9 fall=1 td=3590n
 let first_middle = (valid_first_rise + valid_first_fall)/2
 meas tran pileup_first find v(pileup) at=$&first_middle
-meas tran valid_clean_rise when v(valid)=0.9 rise=1 td=2290n
-meas tran valid_clean_fall when v(valid)=0.9 fall=1 td=2290n
+meas tran valid_clean_rise when v(valid)=0.9 rise=1 td=4290n
+meas tran valid_clean_fall when v(valid)=0.9 fall=1 td=4290n
 let clean_middle = (valid_clean_rise + valid_clean_fall)/2
 meas tran pileup_clean find v(pileup) at=$&clean_middle
 
@@ -54,7 +54,7 @@ let hold_gap_ns = (hold_rise - second_rise)*1e9
 
 * the clean event is still held right
 let events_held = 0
-let start = 1595.5n + 700n
+let start = 3595.5n + 700n
 .include benches/include/event_check.sp
 echo clean event: holds $&holds peak_mv $&peak_mv held_mv $&held_mv allowed_mv $&allowed_mv returned $&returned
 let clean_held = events_held

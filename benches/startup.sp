@@ -12,7 +12,7 @@ start-up from all nodes at zero, fast and slow supply ramps
 vdda_source vdda_board 0 pwl(0 0 {ramp} {vdd})
 vddd_source vddd_board 0 pwl(0 0 {ramp} {vddd})
 vcsa_rst csa_rst_board 0 pwl(0 0 {reset_end} {vddd*reset_end/ramp} {reset_end+0.5u} {vddd*min(1, (reset_end+0.5u)/ramp)} {reset_end+0.501u} 0)
-vfast fb_fast_board 0 pwl(0 0 {reset_end+0.5u} 0 {reset_end+0.501u} {vddd*min(1, (reset_end+0.5u)/ramp)} {reset_end+1u} {vddd*min(1, (reset_end+1u)/ramp)} {reset_end+1.001u} 0)
+vfast fb_fast_board 0 pwl(0 0 {reset_end+0.5u} 0 {reset_end+0.501u} {vddd*min(1, (reset_end+0.5u)/ramp)} {reset_end+2u} {vddd*min(1, (reset_end+2u)/ramp)} {reset_end+2.001u} 0)
 vrst pd_rst_board 0 pwl(0 0 {ramp} {vddd})
 vhold pd_hold_board 0 0
 

@@ -5,7 +5,7 @@ module readout_ctrl #(
     parameter int HOLD      = 8,
     parameter int RESET     = 4,
     parameter int CSA_RESET = 20,
-    parameter int FAST      = 20
+    parameter int FAST      = 60
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -21,9 +21,11 @@ module readout_ctrl #(
 
     typedef enum logic [1:0] {IDLE, ARMED, HELD, TRACK} state_t;
 
+    localparam int STARTUP_WIDTH = $clog2(CSA_RESET + FAST + 1);
+
     state_t      state;
     logic [3:0]  count;
-    logic [5:0]  startup;
+    logic [STARTUP_WIDTH-1:0] startup;
     logic        caught;
     logic        catch_clear_n;
     logic        fell;
@@ -82,10 +84,10 @@ module readout_ctrl #(
             csa_rst <= 1'b1;
             fb_fast <= 1'b0;
         end else begin
-            if (startup != 6'(CSA_RESET + FAST))
+            if (startup != STARTUP_WIDTH'(CSA_RESET + FAST))
                 startup <= startup + 1'b1;
-            csa_rst <= (startup < 6'(CSA_RESET - 1));
-            fb_fast <= (startup >= 6'(CSA_RESET - 1)) && (startup < 6'(CSA_RESET + FAST - 1));
+            csa_rst <= (startup < STARTUP_WIDTH'(CSA_RESET - 1));
+            fb_fast <= (startup >= STARTUP_WIDTH'(CSA_RESET - 1)) && (startup < STARTUP_WIDTH'(CSA_RESET + FAST - 1));
         end
     end
 
