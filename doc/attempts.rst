@@ -26,6 +26,10 @@ Threshold spread
 ----------------
 
 1. The discriminator and shaper as they stand: a sigma of 1.27 fC over 20 samples at tt. No change aimed at this row has been tried yet.
+2. The discriminator's four input pairs from W/L = 20/1 to 40/2, its loads and boost devices doubled in both dimensions, and the shaper OTA's input pairs from 40/0.5 to 120/1.5: 0.795 fC. The standard deviation of the shaper's baseline fell from 10.0 to 6.7 mV and the discriminator's own part from 6.2 to 3.1 mV, but the peaking time went to 57.9 ns at ss_hot and 57.8 ns at ss_cold, past the 57.5 ns limit at the fastest trim code, because the OTA loop's crossover fell from 34 to 49 MHz to 19 to 23 MHz. The shaper part was not kept.
+3. The discriminator resized alone: 1.32 fC, with the discriminator's part at 3.1 mV and the shaper's baseline at 11.6 mV. Sensitivity runs at tt, each device's threshold moved by 5 mV and the response scaled by its sigma, put the shaper's OTA input pairs (3.2 mV each in stage 1, 4.4 mV in stage 2) and loads (2.3 and 3.1 mV) first. Longer loads (10/4) brought the shaper's offset to 3.0 mV but cut the common-mode phase margin to 20 to 30°, and loads split into a fixed and a controlled part let the shaper latch dead at its operating point. Neither was kept.
+
+The discriminator change is kept. It also removed the cause of sample 12's missing operating point (see the design notes).
 
 Function, short trigger and event during reset
 ----------------------------------------------
@@ -40,5 +44,7 @@ Start-up
 1. The first runs ended 8 µs after the ramp with the CSA outputs still drifting, so the bench had no figure. The runs were lengthened to 30 µs after each ramp.
 2. With the longer runs, at tt the 1 µs ramp leaves both CSA outputs at the 1.8 V rail and ``vq`` at 1.40 V. The CSA's filtered bias gates and the rail's filtered mirrors are still rising when ``csa_rst`` falls, ``vcn`` is stranded near 0 V behind its filter, the fold cascode stays off and the outputs go to the rail. With the 100 µs ramp the outputs come within 20 mV of their idle level and drift.
 3. ``ifb`` grounded while ``csa_rst`` is high (tried on a copy): the 100 µs ramp settles to the right point in 19.2 µs at tt, the 1 µs ramp still latches, and ss_cold fails both ramps. A bypass of the rail's filter while ``vq`` is low, with the CSA bypasses also closed during ``fb_fast``, brought ``vq`` up by 1.7 µs but stranded ``vcn`` at 0.45 V. Neither was kept.
+4. The cascode gate's filter on poly resistors, which conduct both ways: from the operating point the outputs no longer rail, but with a 1 µs ramp ``vq`` only rises about 2 µs after ``csa_rst`` has fallen, because the rail's filtered bias and cascoded gate sink come up late. ``ifb``, a 40 nA line with about 10 pF to vdd, is still 0.15 V from its level 12 µs after the ramp, so the Krummenacher tails carry almost nothing for tens of microseconds.
+5. The fast phase from 20 to 60 cycles, in the controller and in this bench: from the operating point the outputs come within about 60 mV of their idle level at the end of the phase at tt and ss_hot, and ring with ``vq`` during it at about 1.7 MHz. The slow feedback then needs several microseconds more. Kept, since it brings the baselines into the operating window at the slow corners.
 
 The bench first released the CSAs 0.5 µs after the end of the ramp, which alone put a floor of about 5.6 µs under the 100 µs ramp's figure. The power-on reset of the bench now ends when vdda crosses 1.71 V, as the row counts from there.

@@ -44,7 +44,7 @@ Findings of the plan
      - major
      - An event during the detector's reset kept ``trig`` high across re-arm and left its peak on the hold nodes.
      - The controller returns to idle only after two synchronized low cycles of ``trig``.
-     - ``reset_event``: 100 fC, then 10 fC while the detector tracks back, then 10 fC, which must be held right. The 1 pC overload run is not built yet and stands in ``signoff/pending``.
+     - ``reset_event``: 100 fC, then 10 fC while the detector tracks back, then 10 fC, which must be held right. ``overload``: 1 pC with the controller, after which ``trig`` must end, the controller be idle and both hold nodes be back within 10 mV after 2 µs.
    * - R7
      - major
      - A dead channel passes ``false_trigger`` with no firing, and a failed operating point silently became a transient one.
@@ -99,7 +99,7 @@ Findings of the plan
      - major
      - The catch latch hid a second pulse, so ``pileup`` never came with the ``valid`` of the event it corrupted.
      - The latch clears when the controller leaves idle, and two flops clocked by ``trig`` itself catch a second raw edge before the hold.
-     - The RTL; a chain run with a second pulse is not built yet.
+     - ``pileup``: 2.5 fC at a 2 fC threshold and 10 fC 75 ns later, before the hold; ``pileup`` must be high at that event's ``valid`` and low at the next clean event's, which must be held right.
    * - R18
      - minor
      - The gm/ID tables had no g_ds, C_gg or noise, and no delay table existed.
@@ -119,7 +119,7 @@ Findings of the plan
      - blocker
      - The rail's gate diode passed the mirror ratio times its gate capacitance times the step into ``vq``.
      - A local gate diode at a tenth of the source current, fed by a cascoded sink.
-     - ``supply_step``; the rail's own bench of charge and source current is not built yet.
+     - ``supply_step``; ``rail`` prints the charge that the step puts on each input through ``vq``, the dc change of the source current and ``vq``'s level.
    * - R22
      - major
      - A 5 mV floor let a release at the synchronized edge pass.
@@ -129,7 +129,7 @@ Findings of the plan
      - minor
      - The main input device draws the signal charge from ``vq``.
      - Clamped fold in the main CSA.
-     - The 1 pC overload run is not built yet.
+     - ``overload`` prints the dip of ``vq`` and the replica's excursion for 1 pC at every corner.
    * - R25
      - minor
      - The rail's current noise is common to both CSAs and appears through the dummy's error.
@@ -176,5 +176,36 @@ Findings of the first cut
    * - F6
      - blocker
      - After the controller's two start-up phases the CSA outputs are still far from their idle level (0.49 V at tt, 1.02 V at ss_hot, 0.34 V at ss_cold, against about 0.64 V), and from all nodes at zero with a 1 µs ramp they settle at the rail.
-     - Open; listed in ``signoff/pending`` under the start-up, function, short-trigger and reset-event rows.
-     - ``startup``; the operating windows of ``chain``, ``short_trigger`` and ``reset_event``.
+     - Partly fixed by F7 and F8. From the operating point the outputs now reach their operating window 1.5 µs after the fast phase; the 5 µs start-up limit is still missed and listed in ``signoff/pending``.
+     - ``startup``; the operating windows of ``chain``, ``short_trigger``, ``reset_event``, ``pileup`` and ``overload``.
+   * - F7
+     - blocker
+     - The fold cascode's gate filter was made of triode pfets that conduct only while the diode side is well above threshold, so a gate left low at the end of ``csa_rst`` stayed low and the output went to the 1.8 V rail.
+     - The filter is two res_high_po resistors, which conduct both ways.
+     - ``startup`` (the 1 µs ramp no longer ends at the rail); ``benches/block_csa_pair.sp``.
+   * - F8
+     - major
+     - While ``csa_rst`` is high the outputs sit at the input level (about 0.32 V), where the fold cascode is in triode and the CSA has a gain of a few, so the 20-cycle fast phase mostly charged the 10 pF input and left the outputs 0.15 to 0.4 V from idle, ringing with ``vq``.
+     - The fast phase lasts 60 cycles (``FAST`` = 60, 1.5 µs), and the benches with the controller place their first event 1.5 µs after it. The 5 µs start-up limit is still missed.
+     - ``chain``, ``short_trigger``, ``reset_event``, ``pileup``, ``overload``; ``startup``.
+   * - F9
+     - major
+     - One mismatch sample had no operating point. The discriminator's hysteresis current came from a fixed mirror and was switched by ``trig``, so at the low supplies of source stepping it latched the comparator and left two stable states.
+     - The hysteresis is a switched copy of the load current, which scales with it.
+     - ``threshold`` and ``supply_step`` over 20 mismatch samples.
+   * - F10
+     - major
+     - At ss and −20 °C with 1.71 V the rail's source, with 0.3 V across it, gave barely more than the two CSAs draw, so the shunt turned off and the inputs fell to 0.17 V.
+     - The source mirror ratio is 127 instead of 113. It costs about 110 µA at tt, and the channel draws 3.95 mW there against the 4 mW limit.
+     - ``rail`` (its window check on the inputs), ``power``.
+   * - F11
+     - major
+     - The rail's nfet cascode gates came from a short pfet driven by the vdd-referred ``cascode_p``, so a supply step moved the gate sink's drain and, ten times larger, the source current.
+     - The nfet cascode gates are taken from ``ib`` one resistor drop above the mirror diode, and the sink that shares the mirror gate is cascoded.
+     - ``rail``, ``supply_step``.
+   * - F12
+     - major
+     - The bias block's outputs rise 1.1 to 1.6% per 100 mV of vdda, which the rail's 1:127 mirror turns into about 15 µA on ``vq`` against the 0.2 µA that the plan allows.
+     - Open; listed in ``signoff/pending`` under the disturbance and rail rows.
+     - ``rail`` (``source_change_ua``, ``bias_change_ppm``).
+

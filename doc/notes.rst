@@ -48,6 +48,12 @@ Krummenacher tail at 1.71 V
 ``vq`` resonance
    The replica output moved 125 to 153 mV for 100 fC. A loop-gain run of the pair's current into the rail's impedance shows a resonance near 1 MHz between the pair's capacitive loading of ``vq`` and the shunt loop's rising output impedance, not a positive loop. It is still present and is listed in ``signoff/pending`` through the rows it affects.
 
+Stranded cascode gate
+   The fold cascode's gate filter was two triode pfets with their gates at vss. They conduct only while the diode side is well above threshold, so a gate left low when ``csa_rst`` fell stayed near 0 V, the cascode stayed off and the output went to the 1.8 V rail. The filter is now two res_high_po resistors, which conduct both ways. The cascode gate needs no megohms, since its noise reaches the output only through the fold node.
+
+Fast phase at the input level
+   While ``csa_rst`` is high each output sits at its input level, about 0.32 V, where the fold cascode is in triode and the CSA has a gain of a few. When ``fb_fast`` starts, most of the Krummenacher current therefore charges the 10 pF input instead of Cf, and the outputs first creep up at 0.4 V/µs and then overshoot and ring with ``vq``, whose level follows the charge that the outputs draw. With 20 fast cycles the outputs were left at 0.49 V at tt and 1.05 V at ss_hot. The fast phase now lasts 60 cycles (1.5 µs), which leaves them within about 60 mV of their idle level at tt and ss_hot at its end, and the benches with the controller place their first event 1.5 µs after it. The slow feedback then needs several more microseconds to come within 1 mV, which is why the start-up row is still missed.
+
 Shaper
 ------
 
@@ -75,8 +81,39 @@ Track offset and jump
 Oscillation while tracking
    Large mirror gates put poles below the tracking loop's crossover and it rang at ±70 mV. The mirrors were made smaller.
 
+Operating point of a mismatch sample
+   One mismatch sample had no operating point (Newton, gmin and source stepping all failed). The discriminator's hysteresis came from a fixed mirror of ``ib`` switched by ``trig``, and at 0.35 to 0.75 V of supply, where source stepping passes, the starved pairs let that current latch the comparator, which left two stable states. The hysteresis is now a switched copy of the load current, which scales with it, and all 20 samples converge.
+
 Held common mode
    The dead band of the down driver sat on the wrong side and uncascoded copies had 10 to 20% drain-voltage errors, so the held common mode ran away by up to 590 mV. The dead band was moved and cascodes were added where headroom allows.
 
 Droop and late charging
    A floating node behind a source-side switch kept charging from the hold (1.8 mV of droop), and slow rectifier diodes kept charging the holds after the peak. The bleed was removed and each rectifier node has a 0.3 µA pull.
+
+Drawn core
+----------
+
+Gate columns
+   Gate contacts can't move along a finger, so two device rows that share a routing channel put their gate drops in the same column. Each device is shifted right until its gate column is free, and block outputs take free columns the same way.
+
+Latch-up spacing
+   Magic's rules LU.2 and LU.3 flagged diffusion more than 15 µm from a tap. Every row has full-height taps at most 13 µm apart, and tap rails run along the input row.
+
+MIM spacing
+   MIM capacitors sat too close to routing tracks (1.34 µm needed in Magic's rules, 1.2 µm in KLayout's). Each MIM keeps a 1.5 µm margin.
+
+Narrow wells
+   The well of the 0.42 µm filter pfets was 0.82 µm tall, under the 0.84 µm minimum. Wells are at least 1 µm tall.
+
+Bias block over the dummy plate
+   The bias block overlapped the dummy array's bottom plate and shorted ``det_ref`` to vdd. DRC was clean and LVS found it. The bias block now sits outside the array.
+
+Dummy finger ties
+   A dummy finger's gate tie sat on the replica gate strap and shorted the replica input to ``vq``. Each dummy's gate is tied on the side away from the strap.
+
+Metal 4 over the MIM plates
+   Full metal 4 plates over the MIM units added 502 fF from the replica input to ``det_ref`` in Magic's extraction. One 0.6 µm metal 4 strip per column of active units brings it to 63 fF.
+
+Reference pulse in the core bench
+   In ``core_step`` a reference pulse placed before the supply step left a slowly decaying tail (0.6 fC per 500 ns) in the measuring window, which read 0.51 fC at tt. The pulse now comes after the window, and the figure is the stepped run less an identical run without the step, because the common mode still drifts a little after reset at the ss corners.
+
