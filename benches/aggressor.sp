@@ -18,7 +18,7 @@ vhold pd_hold_board 0 0
 
 .control
 define max_of(a, b) (a + b + abs(a - b))/2
-save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(xchannel.ib_csa) v(xchannel.ib_sh) i(vdda_source) v(hold_p) v(hold_n) v(trig) i(vddd_source)
+save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(xchannel.ib_csa) v(xchannel.ib_sh) i(vdda_source) v(hold_p) v(hold_n) v(trig) i(vddd_source) v(det_in) v(xchannel.xcsa.replica_in)
 .include benches/include/window.sp
 .include benches/include/trim_search.sp
 
@@ -53,6 +53,21 @@ let excursion_fc = max_of(diff_high - base, base - diff_low)*1e3/gain_mv_fc
 let hold_fc = (held_after - held_before)*1e3/gain_mv_fc
 let aggressor_ma = -aggressor_current*1e3
 print gain_mv_fc reference_fired false_triggers excursion_fc hold_fc aggressor_ma
+
+* where a miss comes from: vq and each csa input against their levels at 100 ns
+meas tran vq_start find v(xchannel.vq) at=100n
+meas tran vq_high max v(xchannel.vq) from=100n to=2290n
+meas tran vq_low min v(xchannel.vq) from=100n to=2290n
+meas tran main_start find v(det_in) at=100n
+meas tran main_high max v(det_in) from=100n to=2290n
+meas tran main_low min v(det_in) from=100n to=2290n
+meas tran replica_start find v(xchannel.xcsa.replica_in) at=100n
+meas tran replica_high max v(xchannel.xcsa.replica_in) from=100n to=2290n
+meas tran replica_low min v(xchannel.xcsa.replica_in) from=100n to=2290n
+let vq_mv = max_of(vq_high - vq_start, vq_start - vq_low)*1e3
+let main_input_mv = max_of(main_high - main_start, main_start - main_low)*1e3
+let replica_input_mv = max_of(replica_high - replica_start, replica_start - replica_low)*1e3
+print vq_mv main_input_mv replica_input_mv
 if reference_fired < 1
   echo Error: the 10 fC reference event did not fire
 end
