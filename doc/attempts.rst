@@ -21,6 +21,11 @@ Disturbance and its mismatch run
 --------------------------------
 
 1. The rail as designed: 0.55 to 6.4 fC over the corners, and 0.27 to 1.15 fC over 19 mismatch samples at tt. ``vq`` moves 6 to 14 mV for the 100 mV step, because the rail's source has about 7 kΩ of output resistance and 36 to 39 dB of vdda rejection at 20 MHz. No change aimed at this row has been tried yet. Sample 12 of the mismatch run has no operating point (Newton, gmin stepping and source stepping all fail), which voids that sample in both mismatch rows.
+2. A gain-boosted cascode on the rail's source, in three forms (a booster of the same size as the level shift, one with a 3.25 kΩ source resistor and cascoded sinks, and one with a vss-referred cascode bias and 2 pF from the cascode gate to vdd): the source's dc output resistance rose from 7.7 kΩ to at most 79 kΩ, but its admittance at 20 MHz stayed at 275 to 460 µS through the cascode's 0.1 pF gate-drain capacitance to ``vq``, and the rejection at 20 MHz fell to 31 to 35 dB. None was kept.
+3. The rail's nfet cascodes referred to vss through a resistor drop on ``ib`` and the shared mirror gate shielded by a cascode (kept): on the rail's own bench at tt the step charge fell from 83 to 60 fC and the source's change from 29.6 to 25.3 µA. ``supply_step`` at tt went from 0.53 to 0.48 fC and at ff_cold from 5.8 to 4.8 fC.
+4. The bias block cascoded throughout on low-threshold pfet mirrors (kept): the outputs' supply sensitivity fell from 1.1 to 1.6% to 0.04 to 0.06% per 100 mV, and the rail's source change at tt from 29.4 to 11.8 µA, but the step charge only from 59.7 to 51.4 fC and ``supply_step`` at ff_cold from 5.4 to 5.3 fC. What remains is the rail source's own 8.5 kΩ and the CSA pair's own draw, which changes 13 µA per 100 mV.
+
+The row needs a source whose admittance stays under about 30 µS at 20 MHz with 0.3 V across it at ss, −20 °C and 1.71 V, which none of these reached. The rail's own row (``rail_step_charge``, 2 fC from the plan's 0.2 mV budget) is missed for the same reason, at 50 to 65 fC.
 
 Threshold spread
 ----------------

@@ -45,6 +45,15 @@ Rail start-up and headroom
 Krummenacher tail at 1.71 V
    A regular pfet pair at nA currents left no headroom for the tail at the low supply. The pair is now pfet_01v8_lvt at L = 4 µm.
 
+Rail cascode bias on vdd
+   The rail's nfet cascode gates came from a short pfet driven by the vdd-referred ``cascode_p``, so a supply step moved the gate sink's drain and, through the gate diode, ten times that in the source current. The gates now sit one resistor drop above the ``ib`` mirror diode, and the sink that shares the filtered mirror gate is cascoded, because its drain follows vdd.
+
+Rail at ss and −20 °C
+   With the real bias at 1.71 V, ss and −20 °C, the rail's source gave about 106 times ``ib`` and the two CSAs drew about 103 times, so the shunt turned off and the inputs fell to 0.17 V. The source ratio is now 127, which costs about 110 µA at tt.
+
+Bias supply sensitivity
+   The beta multiplier's wide nmos units had their drains on a node that followed vdd, so its outputs rose 1.1 to 1.6% per 100 mV and the rail turned that into about 15 µA on ``vq``. Every core and output mirror is now cascoded, with each cascode gate one resistor drop from its mirror's gate. A standard pfet needs about 1.3 V at 10 µA, which leaves no room for a cascode at 1.71 V, so the pmos mirrors are pfet_01v8_lvt. A pmos cascode gate taken from a separate diode sat near vdd in the dead state and blocked the start-up kick, so it is a resistor drop from ``core_left``.
+
 ``vq`` resonance
    The replica output moved 125 to 153 mV for 100 fC. A loop-gain run of the pair's current into the rail's impedance shows a resonance near 1 MHz between the pair's capacitive loading of ``vq`` and the shunt loop's rising output impedance, not a positive loop. It is still present and is listed in ``signoff/pending`` through the rows it affects.
 
