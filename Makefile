@@ -15,7 +15,7 @@ tables:
 	$(PYTHON) -m goplex.gmid --out goplex/tables
 	$(PYTHON) -m goplex.delay --out goplex/tables
 
-test: rtl layout
+test: rtl extract
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run signoff/channel.toml
@@ -25,10 +25,14 @@ test: rtl layout
 build:
 	mkdir -p build
 
-.PHONY: layout crossings
+.PHONY: layout extract crossings
 
 layout:
 	$(PYTHON) layout/csa_pair.py build/layout/csa_pair.gds
+
+extract: layout
+	signoff extract signoff/core.toml csa_pair
+	$(PYTHON) layout/merge_fingers.py build/extracted/csa_pair.spice build/extracted/csa_pair_merged.spice
 
 crossings: rtl
 	$(PYTHON) -m goplex.crossings --out doc/crossings_table.rst
