@@ -4,7 +4,7 @@ whole channel with the readout controller, four events at a 1 fC threshold
 
 .param trim_code = 1
 .param threshold_fc = 1
-.param first_event = 3595.5n
+.param first_event = 2595.5n
 .param spacing = 700n
 
 .include benches/include/channel.sp
@@ -23,12 +23,12 @@ idet100 strip 0 pwl(0 0 {first_event+3*spacing} 0 {first_event+3*spacing+1n} {10
 
 .control
 save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(hold_p) v(hold_n) v(pd_hold) v(pd_rst) v(trig) v(valid) v(csa_rst) v(fb_fast)
-tran 0.2n 6400n
+tran 0.2n 5400n
 .include benches/include/event_vectors.sp
 
 * operating window just before the first event
-set window_at = 3590n
-set drift_at = 3390n
+set window_at = 2590n
+set drift_at = 2390n
 .include benches/include/event_window.sp
 
 * each event: one hold, the held peak against the shaper's own peak, and the release
@@ -36,7 +36,7 @@ let helds = vector(4)
 let events_held = 0
 let index = 0
 foreach charge 2 10 50 100
-  let start = 3595.5n + index*700n
+  let start = 2595.5n + index*700n
 .include benches/include/event_check.sp
   let helds[index] = held_mv
   echo event_$charge: holds $&holds peak_mv $&peak_mv held_mv $&held_mv allowed_mv $&allowed_mv returned $&returned

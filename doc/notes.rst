@@ -61,7 +61,7 @@ Stranded cascode gate
    The fold cascode's gate filter was two triode pfets with their gates at vss. They conduct only while the diode side is well above threshold, so a gate left low when ``csa_rst`` fell stayed near 0 V, the cascode stayed off and the output went to the 1.8 V rail. The filter is now two res_high_po resistors, which conduct both ways. The cascode gate needs no megohms, since its noise reaches the output only through the fold node.
 
 Fast phase at the input level
-   While ``csa_rst`` is high each output sits at its input level, about 0.32 V, where the fold cascode is in triode and the CSA has a gain of a few. When ``fb_fast`` starts, most of the Krummenacher current therefore charges the 10 pF input instead of Cf, and the outputs first creep up at 0.4 V/µs and then overshoot and ring with ``vq``, whose level follows the charge that the outputs draw. With 20 fast cycles the outputs were left at 0.49 V at tt and 1.05 V at ss_hot. The fast phase now lasts 60 cycles (1.5 µs), which leaves them within about 60 mV of their idle level at tt and ss_hot at its end, and the benches with the controller place their first event 1.5 µs after it. The slow feedback then needs several more microseconds to come within 1 mV, which is why the start-up row is still missed.
+   While ``csa_rst`` is high each output sits at its input level, about 0.32 V, where the fold cascode is in triode and the CSA has a gain of a few. When ``fb_fast`` starts, most of the Krummenacher current therefore charges the 10 pF input instead of Cf, and the outputs first creep up at 0.4 V/µs and then overshoot and ring with ``vq``, whose level follows the charge that the outputs draw. With 20 fast cycles the outputs were left at 0.49 V at tt and 1.05 V at ss_hot. The fast phase now lasts 60 cycles (1.5 µs), which leaves them within about 60 mV of their idle level at tt and ss_hot at its end, and the benches with the controller place their first event 0.5 µs after it. The slow feedback then needs several more microseconds to come within 1 mV, which is why the start-up row is still missed.
 
 Shaper
 ------

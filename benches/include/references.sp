@@ -4,6 +4,9 @@
 .param threshold_sweep = 0
 vcm_board vcm_board 0 0.85
 rcm vcm_board vcm 10k
-vth_board vth_set 0 {0.85 + 0.01*threshold_fc}
+* a bench that changes the threshold mid-run sets threshold_later_fc and threshold_change_at after this file
+.param threshold_later_fc = {threshold_fc}
+.param threshold_change_at = 1
+vth_board vth_set 0 pwl(0 {0.85 + 0.01*threshold_fc} {threshold_change_at} {0.85 + 0.01*threshold_fc} {threshold_change_at + 20n} {0.85 + 0.01*threshold_later_fc})
 vth_sweep vth_board vth_set pwl(0 {-threshold_sweep} 2u {threshold_sweep})
 rth vth_board vth 10k
