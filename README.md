@@ -79,9 +79,12 @@ ngspice 45 with d_cosim and Icarus Verilog's `ivlng` library, Icarus Verilog, Py
 | command | what it does |
 |---|---|
 | `make` | compiles the controller and runs the whole channel with it at typical (`signoff sim signoff/channel.toml chain --corner tt`), printing the held peaks and the figures |
-| `make test` | pytest, then `signoff run signoff/channel.toml` whole, then prints `signoff/pending` |
+| `make test` | builds and extracts the layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, then prints `signoff/pending` |
 | `make tables` | sweeps the gm/ID tables and the discriminator's delay table into `goplex/tables` |
 | `make rtl` | compiles the controller and its d_cosim wrapper under Icarus |
+| `make layout` | draws the CSA pair with gdstk into `build/layout/csa_pair.gds` (`layout/csa_pair.py`) |
+| `make extract` | extracts the drawn pair through signoff and merges its parallel fingers (`layout/merge_fingers.py`) into the netlist that every channel bench simulates |
+| `make crossings` | runs each block's bench at the crossings of process against temperature, supply and the passives and writes `doc/crossings_table.rst` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
@@ -97,6 +100,9 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | `threshold` | trip point of the discriminator at the shaper's baseline from a slow ramp of `vth`, in fC |
 | `power` | idle current of vdda from a transient |
 | `chain` | the channel's own trim search, then 2, 10, 50 and 100 fC at a 1 fC threshold with the controller |
-| `short_trigger`, `reset_event` | 2.5 fC at a 2 fC threshold; an event during the detector's reset and the next one |
+| `events` | with the controller: a second pulse before the hold (pile-up), 2.5 fC at a 2 fC threshold, 100 fC with 10 fC during the detector's reset and the next 10 fC, then 1 pC |
+| `rail` | the quiet rail with the bias block and the CSA pair: `vq`'s level, the charge that a 100 mV vdda step puts on each input through `vq`, the source current's dc change and the rejection at 20 MHz |
+| `block_bias` | the bias block alone from a 1 µs supply ramp; its CSA current is the bias start-up row |
 | `loop_csa`, `loop_shaper`, `loop_pd` | loop gain by Tian's method, each loop broken at a pin of the block's own parts |
 | `startup` | 1 µs and 100 µs supply ramps from all nodes at zero, with the CSA start-up phases |
+| `core_step` | the drawn CSA pair alone, extracted, with `vq` from its own source: the 100 mV supply steps (configuration `signoff/core.toml`) |
