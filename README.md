@@ -66,13 +66,13 @@ The same run took 22.7 minutes on 8 cores and 150 CPU minutes in all. The CPU ti
 
 ## Status
 
-The whole channel is on transistors: `bias`, `rail`, `csa_pair` (with `csa`, `csa_bias` and `csa_dummy`), `shaper` (with `shaper_ota`, `shaper_bias`, `shaper_cr` and `shaper_rc`), `pdet` and `disc`, wired in `blocks/channel.spice`. Every block has a bench of its own (`benches/block_*.sp`), and every transistor row of the specification has its bench. The controller runs in the `chain`, `short_trigger` and `reset_event` benches through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Every row that is not met at some corner, and every part not built yet (the model, the controller's cocotb bench and flow, the drawn core and the planted faults), is listed in `signoff/pending` with its reason. The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/notes.rst`.
+The whole channel is on transistors: `bias`, `rail`, `csa_pair` (with `csa`, `csa_bias` and `csa_dummy`), `shaper` (with `shaper_ota`, `shaper_bias`, `shaper_cr` and `shaper_rc`), `pdet` and `disc`, wired in `blocks/channel.spice`. The CSA pair is drawn (`layout/csa_pair.py`, described in `doc/layout.rst`) and passes DRC and LVS in `signoff/core.toml`, and every channel bench simulates its extracted netlist with capacitance, while the other blocks stay schematics with estimated wire loads. Every block has a bench of its own (`benches/block_*.sp`), and every transistor row of the specification has its bench. The controller runs in the `chain` and `events` benches through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Two faults are planted as `[[fault]]` entries: the bias start-up device removed (`signoff/channel.toml`) and one dummy row left out of the drawn array (`signoff/core.toml`). Every row that is not met at some corner, and every part not built yet (the model, the controller's cocotb bench and flow, the other two planted faults and the datasheet), is listed in `signoff/pending` with its reason, and the attempts on each missed row are in `doc/attempts.rst`. The design review is in `doc/design_review.rst`, the failures met on the way are in `doc/notes.rst`, and the block benches at the crossings of process against temperature, supply and the passives are in `doc/crossings.rst`.
 
 ## Tools
 
 The project's sign-off is the `signoff` command installed on the machine, which this project needs but does not contain. `signoff run signoff/channel.toml` runs every bench at every corner of the locked limits (`signoff/channel.limits.toml`) and ends in a verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 
-ngspice 45 with d_cosim and Icarus Verilog's `ivlng` library, Icarus Verilog, Python 3.11 with NumPy and pytest, and the sky130A kit under `$PDK_ROOT` (with sky130_fd_sc_hd) are also needed.
+ngspice 45 with d_cosim and Icarus Verilog's `ivlng` library, Icarus Verilog, Python 3.11 with NumPy, pytest and gdstk, Magic and Netgen (which signoff runs for the drawn core's DRC, extraction and LVS), KLayout's Python module for the layout picture, and the sky130A kit under `$PDK_ROOT` (with sky130_fd_sc_hd) are also needed.
 
 ## Use
 
