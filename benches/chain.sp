@@ -14,6 +14,9 @@ vdda_source vdda_board 0 {vdd}
 vddd_source vddd_board 0 {vddd}
 vreset rst_board 0 pwl(0 0 100n 0 101n {vddd})
 
+* the shaper's gain at this corner, from the channel's own search, so that thresholds are in fC
+.param gain_mv_fc = 10
+
 * 2, 10, 50 and 100 fC; the first arrives late in a clock cycle
 .param unit_current = {1e-15/11n}
 idet2 strip 0 pwl(0 0 {first_event} 0 {first_event+1n} {2*unit_current} {first_event+11n} {2*unit_current} {first_event+12n} 0)

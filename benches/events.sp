@@ -11,17 +11,20 @@ vdda_source vdda_board 0 {vdd}
 vddd_source vddd_board 0 {vddd}
 vreset rst_board 0 pwl(0 0 100n 0 101n {vddd})
 
+* the shaper's gain at this corner, from the channel's own search, so that thresholds are in fC
+.param gain_mv_fc = 10
+
 * the threshold drops to 1 fC once the short trigger's event is released
 .param threshold_later_fc = 1
 .param threshold_change_at = 3945.5n
 
-* pile-up at 2595.5 ns: 2.5 fC at 2 fC, then 10 fC 75 ns later, before the hold
+* pile-up at 2595.5 ns: 2.5 fC at 2 fC, then 10 fC 90 ns later, before the hold
 * short trigger at 3295.5 ns: 2.5 fC at 2 fC, above threshold for less than the synchronizer's delay
 * event during reset at 3995.5 ns: 100 fC, 10 fC while the detector tracks back, then 10 fC at 5395.5 ns
 * overload at 6095.5 ns: 1 pC
 .param unit_current = {1e-15/11n}
 idet_first strip 0 pwl(0 0 2595.5n 0 2596.5n {2.5*unit_current} 2606.5n {2.5*unit_current} 2607.5n 0)
-idet_second strip 0 pwl(0 0 2670.5n 0 2671.5n {10*unit_current} 2681.5n {10*unit_current} 2682.5n 0)
+idet_second strip 0 pwl(0 0 2685.5n 0 2686.5n {10*unit_current} 2696.5n {10*unit_current} 2697.5n 0)
 idet_short strip 0 pwl(0 0 3295.5n 0 3296.5n {2.5*unit_current} 3306.5n {2.5*unit_current} 3307.5n 0)
 idet_large strip 0 pwl(0 0 3995.5n 0 3996.5n {100*unit_current} 4006.5n {100*unit_current} 4007.5n 0)
 idet_during strip 0 pwl(0 0 4385.5n 0 4386.5n {10*unit_current} 4396.5n {10*unit_current} 4397.5n 0)

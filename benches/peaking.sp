@@ -23,6 +23,9 @@ meas tran peak_time max_at diff from=20n to=170n
 let tpeak_ns = (peak_time - 26n)*1e9
 let margin_low_ns = tpeak_ns - 42.5
 let margin_high_ns = 57.5 - tpeak_ns
-print tpeak_ns margin_low_ns margin_high_ns
+meas tran peak_value max diff from=20n to=170n
+meas tran base_value find diff at=18n
+let shaper_gain_mv_fc = (peak_value - base_value)*1e3/10
+print tpeak_ns margin_low_ns margin_high_ns shaper_gain_mv_fc
 .endc
 .end

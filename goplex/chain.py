@@ -2,7 +2,7 @@
 
 The search runs as a deck of its own because d_cosim cannot restart the
 controller's simulation after a reset, so the chain deck gets the code as a
-parameter.
+parameter, and the thresholds its measured gain.
 """
 
 import argparse
@@ -15,6 +15,8 @@ import tomllib
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TRIM_LINE = re.compile(r"^\.param trim_code = \d+\s*$", re.MULTILINE)
 TRIM_FIGURE = re.compile(r"^trim_code = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+GAIN_LINE = re.compile(r"^\.param gain_mv_fc = [-+0-9.eE]+\s*$", re.MULTILINE)
+GAIN_FIGURE = re.compile(r"^shaper_gain_mv_fc = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class ChainError(RuntimeError):
@@ -102,6 +104,22 @@ def with_code(body, code):
     return TRIM_LINE.sub(f".param trim_code = {code}", body)
 
 
+def measured_gain(output):
+    found = GAIN_FIGURE.findall(output)
+    if not found:
+        raise ChainError("the search printed no shaper_gain_mv_fc")
+    gain = float(found[-1])
+    if not 1 <= gain <= 30:
+        raise ChainError(f"shaper_gain_mv_fc {found[-1]} is outside 1 to 30 mV/fC")
+    return gain
+
+
+def with_gain(body, gain):
+    if len(GAIN_LINE.findall(body)) != 1:
+        raise ChainError("the chain deck needs exactly one '.param gain_mv_fc = N' line")
+    return GAIN_LINE.sub(f".param gain_mv_fc = {gain:.6g}", body)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", default="benches/peaking.sp")
@@ -117,8 +135,9 @@ def main(argv=None):
         output = simulate(compose(search, setting, init, root), "search", setting["SIGNOFF_DIR"])
         sys.stdout.write(output)
         code = chosen_code(output)
-        output = simulate(compose(with_code(chain, code), setting, init, root), "chain",
-                          setting["SIGNOFF_DIR"])
+        gain = measured_gain(output)
+        deck = with_gain(with_code(chain, code), gain)
+        output = simulate(compose(deck, setting, init, root), "chain", setting["SIGNOFF_DIR"])
         sys.stdout.write(output)
     except (ChainError, OSError) as error:
         print(f"Error: {error}")

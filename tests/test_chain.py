@@ -48,3 +48,21 @@ def test_project_includes_are_read_in_place(tmp_path):
     assert ".include /abs/models.spice" in text
     with pytest.raises(chain.ChainError):
         chain.inline(".include absent.sp\n", str(tmp_path))
+
+
+def test_gain_is_read_from_the_search():
+    output = "gain_mv_fc = 3.0\nshaper_gain_mv_fc = 9.0\nshaper_gain_mv_fc = 7.5\n"
+    assert chain.measured_gain(output) == 7.5
+
+
+@pytest.mark.parametrize("output", ["gain_mv_fc = 9.0\n", "shaper_gain_mv_fc = 0.2\n", "shaper_gain_mv_fc = 45\n"])
+def test_search_without_a_gain_fails(output):
+    with pytest.raises(chain.ChainError):
+        chain.measured_gain(output)
+
+
+def test_gain_replaces_the_deck_parameter():
+    body = "title\n.param trim_code = 1\n.param gain_mv_fc = 10\n.control\n.endc\n"
+    assert ".param gain_mv_fc = 7.25\n" in chain.with_gain(body, 7.25)
+    with pytest.raises(chain.ChainError):
+        chain.with_gain(body.replace(".param gain_mv_fc = 10\n", ""), 7.25)
