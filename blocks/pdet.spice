@@ -93,6 +93,33 @@ xcharge_n hold_n up_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xdischarge_p hold_p down_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdischarge_n hold_n down_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* slew boost
+* A second rectifier pair with a 3 uA pull drives two more copies of each charging driver.
+* It conducts only once the error current passes the pull, so the tracking loop and small peaks
+* never see it. The bias falls to 7.4 uA at ss_cold, where 20 uA drivers on 1.4 pF left the top of
+* the range slew limited.
+xboost_n_src boost_n_src_c rise vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as the up sources
+xboost_n_src_casc boost_n pcasc boost_n_src_c vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same as the cascodes
+xboost_n_sink boost_n fall_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode
+xboost_n_diode boost_n boost_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger
+xboost_n_pull boost_n ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 3 uA, above the tracking currents
+cwire_boost_n boost_n vss 10f ; wire estimate
+xboost_p_src boost_p fall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as the up sources
+xboost_p_sink boost_p_sink_c rise_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode
+xboost_p_sink_casc boost_p ncasc boost_p_sink_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the cascodes
+xboost_p_diode boost_p boost_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; one driver finger
+xboost_p_pull boost_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58 ; 3 uA
+cwire_boost_p boost_p vss 10f ; wire estimate
+* Each boost driver is two copies of its diode. A single device twice as wide falls in another
+* model bin, which leaves the main pmos driver at 1.8 times and the nmos one at 2.1 times. The main
+* drivers keep their single devices, because the 2 fC hold in the channel is set with them.
+xboost_charge_p_a hold_p boost_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 6 uA at full slew, tt
+xboost_charge_p_b hold_p boost_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; second copy
+xboost_charge_n_a hold_n boost_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 6 uA at full slew, tt
+xboost_charge_n_b hold_n boost_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; second copy
+xfreeze_boost_n boost_n pd_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the up switches
+xfreeze_boost_p boost_p pd_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the up switches
+
 * hold and peak switches
 * The switches clamp the rectifier nodes, never the hold nodes, so no switch charge reaches a held peak.
 xfreeze_n up_n pd_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks up to 5 uA of error current
