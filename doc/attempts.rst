@@ -16,6 +16,9 @@ Nonlinearity
 ------------
 
 1. The channel as it stands: 0.63 to 0.78 %FS at tt, ss_hot and ff_cold and 2.10 %FS at ss_cold, where the held gain is 7.5 mV/fC and the peak detector's 1 V step is slew limited. No change aimed at this row has been tried yet.
+2. The detector's main drivers three times wider: 1.20 %FS at ss_cold, but the detector's phase margin fell to 37.4° at ss_cold and 40.7° at tt. Not kept.
+3. Larger hold capacitors with degenerated split tails, then the main drivers split into copies of their diode: 0.46 to 0.87 %FS at ss_cold with 47 to 52° of margin, but the chain at tt held the 2 fC event 5 mV high. Not kept.
+4. The main path as it was, with a slew-boost rectifier driving two extra copies of each charging driver (kept): 0.114 %FS at ss_cold, 0.153 at tt, 0.164 at ss_hot and 0.136 at ff_cold, with 49.0 to 50.6° of margin and 4 events held in the chain at tt. It costs 11 µA.
 
 Disturbance and its mismatch run
 --------------------------------

@@ -93,6 +93,9 @@ Oscillation while tracking
 Operating point of a mismatch sample
    One mismatch sample had no operating point (Newton, gmin and source stepping all failed). The discriminator's hysteresis came from a fixed mirror of ``ib`` switched by ``trig``, and at 0.35 to 0.75 V of supply, where source stepping passes, the starved pairs let that current latch the comparator, which left two stable states. The hysteresis is now a switched copy of the load current, which scales with it, and all 20 samples converge.
 
+Slew-limited held peak at ss and −20 °C
+   With 7.4 µA of bias at ss and −20 °C the hold drivers reached only 11 to 15 µA into about 1.4 pF per side, so a 100 fC peak was held 74 mV low and the held-peak nonlinearity was 2.1 %FS. The pmos driver and its diode also fell in different model bins, which pulled the held common mode down on large peaks. A second rectifier pair with a 3 µA pull now drives two extra copies of each charging driver, built from copies of the diode, and conducts only once the error current passes 3 µA, so tracking and small peaks see the main path alone. Larger main drivers or smaller hold capacitors were tried first and cost up to 13° of the detector's phase margin. The 2 fC hold in the chain sits between the dead band's lag and the drivers' creep after the peak, so every change to the detector was checked on the chain at tt.
+
 Held common mode
    The dead band of the down driver sat on the wrong side and uncascoded copies had 10 to 20% drain-voltage errors, so the held common mode ran away by up to 590 mV. The dead band was moved and cascodes were added where headroom allows.
 
