@@ -31,7 +31,7 @@ layout:
 	$(PYTHON) layout/csa_pair.py build/layout/csa_pair.gds
 
 extract: layout
-	signoff extract signoff/core.toml csa_pair
+	signoff extract layout/extract.toml csa_pair
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_pair.spice build/extracted/csa_pair_merged.spice
 
 crossings: rtl

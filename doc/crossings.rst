@@ -7,7 +7,7 @@ The lock's four corners move process, supply, temperature and the passives toget
 
    make crossings
 
-which runs ``goplex/crossings.py`` on ``signoff/crossings.toml`` and writes the table below. The crossings are:
+which runs ``goplex/crossings.py`` on ``benches/crossings.toml`` and writes the table below. The crossings are:
 
 ============================ ======= ====== ====== ===============
 corner                       process vdd    temp   res and cap

@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-CONFIGURATION = "signoff/crossings.toml"
+CONFIGURATION = "benches/crossings.toml"
 CORNERS = ("ss_cold_nominal", "ff_hot_low", "ff_passives_high", "ss_passives_low")
 FIGURES = {
     "block_bias": ("csa_ua", "fb_na", "fast_ua", "settle_us"),
