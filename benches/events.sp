@@ -87,7 +87,7 @@ echo last event: holds $&holds peak_mv $&peak_mv held_mv $&held_mv allowed_mv $&
 let next_held = events_held
 print during_ns next_held
 
-* overload: the rail and the replica through it, then no stale peak 2 us after the charge
+* overload: the rail and the replica through it, then a hold and no stale peak 2 us after the charge
 meas tran overload_p_base find v(hold_p) at=6090n
 meas tran overload_n_base find v(hold_n) at=6090n
 meas tran overload_vq_base find v(xchannel.vq) at=6090n
@@ -99,6 +99,8 @@ meas tran overload_sig_high max v(xchannel.sig) from=6095n to=8100n
 let vq_dip_mv = (overload_vq_base - overload_vq_low)*1e3
 let ref_excursion_mv = max_of(overload_ref_high - overload_ref_base, overload_ref_base - overload_ref_low)*1e3
 let sig_top_v = overload_sig_high
+meas tran overload_trig_rise when v(trig)=0.9 rise=1 td=6090n
+meas tran overload_hold_rise when v(pd_hold)=0.9 rise=1 td=6090n
 meas tran overload_trig_end when v(trig)=0.9 fall=last
 meas tran overload_busy_end when v(busy)=0.9 fall=last
 meas tran overload_p_end find v(hold_p) at=8090n
@@ -106,7 +108,7 @@ meas tran overload_n_end find v(hold_n) at=8090n
 meas tran overload_busy_last find v(busy) at=8090n
 let trig_us = (overload_trig_end - 6095.5n)*1e6
 let idle_us = (overload_busy_end - 6095.5n)*1e6
-let overload_returned = (overload_busy_last lt 0.9)*(abs(overload_p_end - overload_p_base) lt 10m)*(abs(overload_n_end - overload_n_base) lt 10m)
+let overload_returned = (overload_hold_rise gt overload_trig_rise)*(overload_busy_last lt 0.9)*(abs(overload_p_end - overload_p_base) lt 10m)*(abs(overload_n_end - overload_n_base) lt 10m)
 print vq_dip_mv ref_excursion_mv sig_top_v trig_us idle_us overload_returned
 .endc
 .end
