@@ -16,7 +16,7 @@ xcascode_p out pc load vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=7 as=7 pd=50
 
 * bias legs
 xleg_pb pb_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA
-xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same size as xleg_vcn and xleg_vref
 xleg_pc pc_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA
 xdiode_pc pc_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaves the load about 0.3 V
 xleg_vcn vcn_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
@@ -31,23 +31,23 @@ xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * The sink gate needs megohms, taken from triode pfets with a gate at vss and their own well on the diode side.
 * Triode nfets with a gate at vdd stopped the operating point from converging at ss and 85 C.
 xfilter_ib0 ib vss ib_half ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
-xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; second half of xfilter_ib0
+xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum length, closed only while rst is high
 xcap_ib0 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF in two, beside the sink gate
-xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second half, as xcap_ib0
 * A triode pfet on the cascode gate conducted only while vcn_raw was well above threshold, so a gate left low
 * at the end of reset stayed low and railed the output. The poly resistors conduct both ways.
 xfilter_vcn0 vcn_raw vcn_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
-xfilter_vcn1 vcn_half vcn vss sky130_fd_pr__res_high_po w=0.35 l=150
-xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_vcn1 vcn_half vcn vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_vcn0
+xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
 xcap_vcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 xfilter_pb0 pb_raw pb_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
-xfilter_pb1 pb_half pb vss sky130_fd_pr__res_high_po w=0.35 l=150
-xbypass_pb pb_raw rst pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_pb1 pb_half pb vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pb0
+xbypass_pb pb_raw rst pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
 xcap_pb vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 xfilter_pc0 pc_raw pc_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
-xfilter_pc1 pc_half pc vss sky130_fd_pr__res_high_po w=0.35 l=150
-xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_pc1 pc_half pc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pc0
+xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset
@@ -58,24 +58,24 @@ xreset fb rst in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.5
 * A railed output could otherwise wait hundreds of microseconds for ifb to move the 10 pF input.
 * The pfet conducts once out is well above in, and its well is on vdd to keep it off through a 100 fC signal.
 * The nfet conducts once in is a threshold above out, which a signal never asks for.
-xclamp_high in in fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclamp_low in in fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_high in in fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, idle for normal signals
+xclamp_low in in fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xclamp_high
 
 * krummenacher feedback
 * The sink on the input copies half of a replica of the tail, so the net current into the input stays within half the tail.
 xtail tail ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, half the diode
 xtail_fast tail_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 ; 2 uA, half the diode, low density for headroom
-xtail_switch tail fast_b tail_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_switch tail fast_b tail_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum length, closed while fast is high
 xfeedback in vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold leaves the tail room at 1.71 V
-xsense vss fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense vss fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xfeedback
 xcopy copy ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of the tail
-xcopy_fast copy_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4
-xcopy_switch copy fast_b copy_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_fast copy_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 ; replica of xtail_fast
+xcopy_switch copy fast_b copy_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xtail_switch
+xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xhalf, for the half-tail sink
 xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the replica
 
 * fast select
-xinvert_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvert_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width
+xinvert_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
 
 .ends csa

@@ -19,7 +19,7 @@ xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=101.7 l=2 nf=10 
 * Every mirror of ib in the rail takes the filtered copy.
 * The corner sits near 150 kHz, because the rail has no start-up control to bypass a slower filter.
 xfilter0 ib_low ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
-xfilter1 ib_half ib_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135
+xfilter1 ib_half ib_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second half of xfilter0
 xfilter_cap vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF beside the sink gate
 cwire_gate gate vss 3f ; wire estimate, local
 
@@ -31,40 +31,40 @@ xcasc_p_bypass vdd cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as
 
 * source
 xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; 1.27 mA in four quarters, 13 times the diode, weak inversion for a low drop
-xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
-xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
-xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677
-xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=29 pd=206 ps=206
+xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; second quarter of the source
+xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; third quarter of the source
+xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; fourth quarter of the source
+xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=29 pd=206 ps=206 ; cascode for the whole 1.27 mA
 
 * reference
 * vq is held one replica V_SG above a fraction of a zero-temperature-coefficient nfet V_GS, so the csa inputs sit near 0.32 V at every corner.
 xtop top top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA, low threshold to leave its copies room
-xtop_sink top ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtop_sink top ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA, same size as xdiode_ib
 xreplica sense sense vq vq sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 uA, the density of the csa input
-xreplica_sink sense ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_sink sense ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, half of xdiode_ib
 xztc_src ztc top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
 xztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; near zero temperature coefficient at 2.5 uA/sq
-xdivider_top0 ztc top_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top1 top_1 top_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top2 top_2 top_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top3 top_3 top_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top4 top_4 top_5 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top5 top_5 top_6 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top6 top_6 top_7 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_top7 top_7 target vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_bottom0 target bottom_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_bottom1 bottom_1 bottom_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_bottom2 bottom_2 bottom_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
-xdivider_bottom3 bottom_3 bottom_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9
+xdivider_top0 ztc top_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; one 15.5 kohm unit, 8 of 13 above target
+xdivider_top1 top_1 top_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top2 top_2 top_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top3 top_3 top_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top4 top_4 top_5 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top5 top_5 top_6 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top6 top_6 top_7 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top7 top_7 target vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_bottom0 target bottom_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_bottom1 bottom_1 bottom_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_bottom2 bottom_2 bottom_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_bottom3 bottom_3 bottom_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_bottom4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; 5 of 13 units of 15.5 kohm
 
 * shunt loop
 * The error amplifier drives the shunt gate directly, and the series RC on that node puts a zero below the crossover set by the 50 pF on vq.
 xtail tail top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
-xpair_sense drop sense tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_target shunt_gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrop drop drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair_sense drop sense tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, half the tail at balance
+xpair_target shunt_gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpair_sense
+xdrop drop drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load of the pair
+xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xdrop
 xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=24.7 ; 11.6 kohm
 xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 4.5 pF
 xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=42 ps=42 ; 100 uA at balance, several times that at full drive
@@ -74,14 +74,14 @@ xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8
 xclamp vq sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 0.2 uA at balance
 
 * decoupling, eight 6.2 pF nfet gates
-xdecouple0 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple1 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple2 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple3 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple4 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple5 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple6 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdecouple7 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecouple0 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one 6.2 pF gate
+xdecouple1 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple2 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple3 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple4 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple5 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple6 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple7 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
 cwire_vq vq vss 50f ; wire estimate
 
 .ends rail
