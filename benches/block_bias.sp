@@ -24,17 +24,19 @@ meas tran i_rail_ua find i(vprobe_rail) at=10u
 meas tran i_fb_na find i(vprobe_fb) at=10u
 meas tran i_fast_ua find i(vprobe_fast) at=10u
 meas tran i_supply_ua find i(vsupply) at=10u
-let ramp_end = 1u
-meas tran t_settle when i(vprobe_csa)={0.99*i_csa_ua} rise=1
-let settle_us = (t_settle - ramp_end)*1e6
 let csa_ua = i_csa_ua*1e6
 let rail_ua = i_rail_ua*1e6
 let fb_na = i_fb_na*1e9
 let fast_ua = i_fast_ua*1e6
 let supply_ua = -i_supply_ua*1e6
-print csa_ua rail_ua fb_na fast_ua supply_ua settle_us
-if csa_ua < 5
-  echo Error: bias did not start
+print csa_ua rail_ua fb_na fast_ua supply_ua
+
+* a dead bias prints its near-zero current, which the start-up row fails, and has no settling time
+if csa_ua > 1
+  let ramp_end = 1u
+  meas tran t_settle when i(vprobe_csa)={0.99*i_csa_ua} rise=1
+  let settle_us = (t_settle - ramp_end)*1e6
+  print settle_us
 end
 .endc
 .end
