@@ -208,4 +208,14 @@ Findings of the first cut
      - The bias block's outputs rise 1.1 to 1.6% per 100 mV of vdda, which the rail's 1:127 mirror turns into about 15 µA on ``vq`` against the 0.2 µA that the plan allows.
      - Open; listed in ``signoff/pending`` under the disturbance and rail rows.
      - ``rail`` (``source_change_ua``, ``bias_change_ppm``).
+   * - F13
+     - major
+     - A 2.5 fC event at a 2 fC threshold that comes 700 ns after a pile-up event kept ``trig`` high for 170 to 192 ns and was not held, at three corners of the whole run, although the controller alone arms and holds it.
+     - Open. The ``events`` deck prints ``after_pileup_held`` for this case, and the ``short_trigger`` row judges the event from idle.
+     - ``events`` (``after_pileup_held``, ``next_trig_ns``).
+   * - F14
+     - major
+     - At the slow corners the peak detector holds a 2 fC peak several millivolts off (5.7 mV high at ss_hot, 11.7 mV low at ss_cold), because its small-signal dead band and the drivers' creep after the peak no longer cancel.
+     - Open; listed in ``signoff/pending`` under the function, short-trigger and event-during-reset rows.
+     - ``chain``, ``events``.
 

@@ -45,8 +45,10 @@ Checks
 
 .. code-block:: sh
 
-   make layout
+   make extract
    signoff run signoff/core.toml
+
+``make extract`` draws the block, has signoff extract it with Magic (``layout/extract.toml``), and merges the parallel fingers of that netlist into multi-finger devices with ``layout/merge_fingers.py``. Magic writes every finger as a device of its own, 283 in all against the schematic's 118, and the merged netlist of 115 devices with every parasitic capacitor kept runs several times faster. Both configurations name it with ``extracted``, so signoff's LVS matches it against the schematic before any bench runs it, and every channel bench that holds the CSA pair simulates it.
 
 .. list-table::
    :header-rows: 1
