@@ -1,7 +1,7 @@
 Drawn core
 ==========
 
-The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the 10 pF dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures 415 x 285 µm (118,306 µm²). The rail stays a schematic block.
+The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the 10 pF dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures about 415 x 285 µm (117,965 µm² as LVS counts it). The rail stays a schematic block.
 
 .. figure:: csa_pair_layout.png
    :width: 100%
@@ -62,34 +62,34 @@ Checks
      - no violation
    * - lvs
      - Magic's flattened extraction against ``blocks/csa_pair.spice``, ``blocks/csa.spice``, ``blocks/csa_bias.spice`` and ``blocks/csa_dummy.spice`` in netgen
-     - 118 devices and 12 ports match
+     - devices and the 12 ports match
    * - pex
      - capacitance-only extraction, the netlist that the row simulates
-     - 3721 fF of wiring
+     - 3717 fF of wiring
    * - ``core_disturbance``
      - ``benches/core_step.sp`` on the extracted netlist, at most 0.5 fC at tt, ss_hot, ff_cold and ss_cold
-     - 0.403 fC at ff_cold (worst)
+     - 0.381 fC at ff_cold (worst)
 
-The results are from one run of ``signoff run -j 1 signoff/core.toml`` on ``build/layout/csa_pair.gds`` as built by ``make layout`` from ``layout/csa_pair.py``, with the four block files above and ``benches/core_step.sp``. The run signed off. The worst value of each corner, from the rising (1.71 to 1.81 V) and falling (1.89 to 1.79 V) steps, was:
+The results are from ``signoff run signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 81cee8f, which ended in SIGNOFF PASS with the planted fault caught. The feedback capacitors are drawn 225 fF, because the drawn input-to-output coupling adds about 25 fF to each. The figure of each corner, for the rising (1.71 to 1.81 V) and falling (1.89 to 1.79 V) steps, was:
 
 .. list-table::
    :header-rows: 1
    :widths: 30 30
 
    * - corner
-     - ``core_disturbance`` (fC)
+     - ``core_disturbance``, rising / falling (fC)
    * - tt
-     - 0.036
+     - 0.031 / 0.033
    * - ss_hot
-     - 0.281
+     - 0.294 / 0.217
    * - ff_cold
-     - 0.403
+     - 0.381 / 0.236
    * - ss_cold
-     - 0.352
+     - 0.343 / 0.200
 
 Mismatch is not simulated in this configuration, and the extraction has no wire resistance.
 
 Planted fault
 -------------
 
-``tests/faults/layout_dummy_row_missing.patch`` draws the dummy array six units high instead of seven, so its core holds eight active units. LVS then reports the merged dummy as 3946.3 µm² of MIM against 4932.8 µm² in the schematic. On the same patched copy ``core_disturbance`` rose to 1.21 fC at ff_cold.
+``tests/faults/layout_dummy_row_missing.patch`` draws the dummy array six units high instead of seven, so its core holds eight active units. LVS then reports the merged dummy as 3946.3 µm² of MIM against 4932.8 µm² in the schematic. On a patched copy, before the feedback capacitors were resized, ``core_disturbance`` also rose, to 1.21 fC at ff_cold.

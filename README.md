@@ -14,55 +14,65 @@ goplex-csa is a one-channel charge readout IP for a GEM beam monitor in SKY130. 
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), made by `signoff run signoff/channel.toml` inside `.ci/run` on a clean clone of commit 91edaea with an empty HOME, on 2026-12-22. That run ended in SIGNOFF OPEN: every row that it did not pass is listed in `signoff/pending`. "void" marks a run that its own operating-window check refused, whose printed figure is not judged. Power is a row at typical only, and the threshold spread and the mismatch run of the disturbance are taken over 20 fixed-seed samples at typical.
+Every figure below was made by `.ci/run` on a clean clone of commit 81cee8f with an empty HOME, on 2026-12-22: `signoff run signoff/core.toml` ended in SIGNOFF PASS and `signoff run signoff/channel.toml` in SIGNOFF OPEN, with every row that it did not pass listed in `signoff/pending`. Each bench that holds the CSA pair simulated its extracted netlist (Magic, capacitance only, parallel fingers merged); `bias`, `rail`, `shaper`, `pdet`, `disc` and the standard cells are schematics with estimated wire loads, and `loop_csa` builds its one CSA from the schematic parts. "void" marks a run that its own operating-window check refused, whose printed figure is not judged. Power is a row at typical only, and the threshold spread and the mismatch run of the disturbance are taken over 20 fixed-seed samples at typical.
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| ENC (e rms) | 1170 | 1778 | 1580 | 1557 |
-| peaking time (ns) | 48.1 | 52.49 | 47.09 | 51.88 |
-| trim code | 1 | 0 | 3 | 0 |
-| held-peak nonlinearity (%FS) | 0.7749 | 0.6409 | 0.6123 | 2.081 |
-| held-peak gain, linearity bench (mV/fC) | 9.544 | 8.171 | 11.57 | 7.514 |
-| supply-step disturbance (fC) | 0.6211 | 4.922 | 6.363 | 3.976 |
-| armed hold after the step (fC) | 1.013 | 2.039 | 5.301 | 2.529 |
-| vq excursion for the step (mV) | 7.804 | 8.455 | 9.675 | 14.48 |
-| vdda rejection at vq, 20 MHz (dB) | 37.56 | 36.09 | 39.24 | 38.01 |
+| ENC (e rms) | 1177.5 | 1786.4 | 1474.7 | 1470.6 |
+| peaking time (ns) | 48.78 | 52.82 | 47.70 | 52.48 |
+| held-peak nonlinearity (%FS) | 0.153 | 0.164 | 0.136 | 0.114 |
+| supply-step disturbance, rising / falling (fC) | 0.506 / 0.347 | 3.81 / 2.32 | 5.29 / 3.40 | 3.48 / 2.92 |
+| `vq` excursion for the step, rising / falling (mV) | 5.53 / 5.47 | 5.62 / 5.53 | 6.31 / 5.33 | 5.49 / 5.49 |
 | false triggers with the aggressor | 0 | 0 | 0 | 0 |
-| largest aggressor excursion (fC) | 0.3767 | 0.4576 | 1.356 | 0.5283 |
-| power (mW) | 3.781 | not run | not run | not run |
-| events held, chain | 4 | 2 (void) | 1 | 1 (void) |
-| held-peak gain, chain (mV/fC) | 9.538 | 8.133 (void) | 11.6 | 6.484 (void) |
-| short trigger held | 1 | 0 (void) | 1 | no figure |
-| event after a reset-time event held | 1 | 1 (void) | 1 | 0 (void) |
-| CSA loop phase margin (deg) | 130.1 | 129 | 133.5 | 132.5 |
-| shaper loop phase margin (deg) | 69.79 | 72.12 | 68.23 | 73.9 |
-| shaper common-mode phase margin (deg) | 52.5 | 56.89 | 47.18 | 59.14 |
-| peak detector phase margin (deg) | 51.79 | 52.59 | 51.05 | 50.44 |
-| start-up settling (us) | 34.36 (void) | 29.76 (void) | 39.2 (void) | 29.99 (void) |
+| largest aggressor excursion (fC) | 0.354 | 0.410 | 1.03 | 0.465 |
+| `vq` / main input / replica input excursion with the aggressor (mV) | 11.8 / 3.11 / 3.08 | 8.95 / 2.19 / 1.98 | 13.1 / 4.65 / 4.87 | 8.87 / 2.29 / 1.98 |
+| power (mW) | 3.959 | not run | not run | not run |
+| held-peak gain, chain (mV/fC) | 9.773 | | | |
+| events held, chain | 4 | 3 | 3 | 2 |
+| short trigger held, from idle | 1 | 0 | 1 | 0 |
+| short trigger held, after a pile-up (printed, no row) | 0 | 0 | 0 | 0 |
+| pile-up flagged with its event's valid | 1 | 1 | 1 | 1 |
+| event after a reset-time event held | 1 | 1 | 1 | 0 |
+| overload: idle and holds back 2 µs after 1 pC | 1 | 1 | 1 | 1 |
+| `vq` dip / replica excursion for 1 pC (mV) | 24.2 / 487 | 22.1 / 405 | 26.6 / 498 | 25.8 / 675 |
+| CSA loop phase margin (deg) | 128.8 | 127.4 | 132.9 | 129.3 |
+| shaper loop phase margin (deg) | 69.8 | 72.2 | 68.2 | 74.0 |
+| shaper common-mode phase margin (deg) | 52.5 | 56.9 | 47.2 | 59.2 |
+| peak detector phase margin (deg) | 49.9 | 50.6 | 49.0 | 49.3 |
+| bias start-up, CSA current (µA) | 10.07 | 9.86 | 10.78 | 7.46 |
+| rail: step charge on each input (fC) | 51.4 | 49.8 | 60.4 | 53.1 |
+| rail: source current change for 100 mV (µA) | 11.7 | 9.8 | 16.2 | 8.5 |
+| rail: vdda rejection at `vq`, 20 MHz (dB) | 37.8 | 38.9 | 35.3 | 39.6 |
+| start-up settling, 1 µs / 100 µs ramp (µs) | 29.4 / 34.0 (void) | 15.1 / 26.8 (void) | 23.0 / 33.4 (void) | 10.5 / 21.5 (void) |
 
 | mismatch figure at tt | value |
 |---|---|
-| discriminator threshold, sigma over 20 samples | 1.31 fC |
-| supply-step disturbance over 19 samples (sample 12 has no operating point) | 0.27 to 1.16 fC |
+| discriminator threshold, sigma over 20 samples | 1.25 fC |
+| supply-step disturbance over 20 samples | 0.22 to 1.39 fC |
 
-The same run took 22.7 minutes on 8 cores and 150 CPU minutes in all. The CPU time of each bench, summed over its corners and samples and taken from the times of its run folders, is:
+The drawn core alone (`signoff/core.toml`, the same run): DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, and `core_disturbance` from `core_step` met at every corner. Its layout and figures are in `doc/layout.rst`.
+
+The same run took 29.4 minutes on 8 cores and 179 CPU minutes in all, the installs and pytest included. The CPU time of each bench of the channel, summed over its corners and samples and taken from the times of its run folders, is:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `chain` | 4 | 28.8 |
-| `aggressor` | 4 | 25.0 |
-| `reset_event` | 4 | 23.5 |
-| `supply_step` | 24 | 21.5 |
-| `short_trigger` | 4 | 14.9 |
-| `threshold` | 20 | 14.8 |
-| `startup` | 4 | 6.4 |
-| `linearity` | 4 | 5.4 |
-| `enc` | 4 | 5.3 |
-| `peaking` | 4 | 4.7 |
-| `loop_pd` | 4 | 3.5 |
-| `loop_shaper` | 4 | 2.2 |
-| `loop_csa` | 4 | 0.3 |
+| `events` | 4 | 63.9 |
+| `chain` | 4 | 37.1 |
+| `supply_step` | 24 | 21.9 |
+| `aggressor` | 4 | 20.3 |
+| `threshold` | 20 | 12.8 |
+| `startup` | 4 | 5.4 |
+| `linearity` | 4 | 4.5 |
+| `loop_pd` | 4 | 3.6 |
+| `rail` | 4 | 2.2 |
+| `loop_shaper` | 4 | 2.0 |
+| `enc` | 4 | 2.0 |
+| `peaking` | 4 | 1.8 |
+| `loop_csa` | 4 | 0.2 |
 | `power` | 1 | 0.1 |
+| `block_bias` | 4 | 0.1 |
+
+The core's `core_step` took 0.6 minutes over its four corners.
 
 ## Status
 
