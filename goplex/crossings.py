@@ -18,7 +18,7 @@ FIGURES = {
     "block_disc": ("delay_ns_5", "trip_up_mv", "hysteresis_mv"),
 }
 RESULT = re.compile(r"^(\S+) (\S+): (.*)$")
-PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.MULTILINE)
 
 
 class CrossingError(RuntimeError):
@@ -33,14 +33,24 @@ def run(bench, corner, folder):
         match = RESULT.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             text = match.group(3)
-            if "Error" in text or "error" in text:
+            if "Error:" in text:
                 return {"error": text.split(";")[0]}
-            figures = dict(PAIR.findall(text))
-            if not figures:
-                raise CrossingError(f"{bench} at {corner}: no figure in {text!r}")
-            return figures
+            return figures_of(os.path.join(out, "spec", bench, corner, "run.log"))
     raise CrossingError(f"{bench} at {corner}: signoff printed no result "
                         f"(exit {result.returncode}): {result.stderr.strip()[-300:]}")
+
+
+def figures_of(log):
+    """Every 'name = number' line of the run's log, the last value of each name."""
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CrossingError(f"{log}: {error.strerror}") from None
+    figures = dict(FIGURE.findall(text))
+    if not figures:
+        raise CrossingError(f"{log}: no figure")
+    return figures
 
 
 def cell(figures, name):
@@ -48,8 +58,7 @@ def cell(figures, name):
         return "fails"
     if name not in figures:
         raise CrossingError(f"figure {name} missing; the bench printed {', '.join(figures)}")
-    value = figures[name]
-    return value if ".." in value else f"{float(value):.4g}"
+    return f"{float(figures[name]):.4g}"
 
 
 def table(results):
