@@ -45,7 +45,11 @@ module readout_ctrl #(
             caught <= 1'b1;
     end
 
-    assign catch_clear_n = rst_n && (state == IDLE);
+    // The state term beside rst_n is redundant in logic. While rst_n is held low from
+    // power-on it stays unknown until the first clock edge resets the state, and that
+    // gives the clear the falling edge that the flop needs in simulation. pile_clear_n
+    // is written the same way.
+    assign catch_clear_n = (rst_n || state != IDLE) && (state == IDLE);
 
     // second raw edge before the hold
     // Both flops run on trig itself, so two pulses shorter than a clock cycle
@@ -64,7 +68,7 @@ module readout_ctrl #(
             second <= fell && !pd_hold;
     end
 
-    assign pile_clear_n = rst_n && (state != TRACK);
+    assign pile_clear_n = (rst_n || state == TRACK) && (state != TRACK);
 
     // synchronizers, second flop only feeds logic
     always_ff @(posedge clk or negedge rst_n) begin
