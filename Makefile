@@ -25,7 +25,7 @@ test: rtl extract
 build:
 	mkdir -p build
 
-.PHONY: layout extract crossings
+.PHONY: layout extract crossings plots results
 
 layout:
 	$(PYTHON) layout/csa_pair.py build/layout/csa_pair.gds
@@ -36,3 +36,35 @@ extract: layout
 
 crossings: rtl
 	$(PYTHON) -m goplex.crossings --out doc/crossings_table.rst
+
+CORNERS = tt ss_hot ff_cold ss_cold
+
+plots: rtl extract model-runs
+	for corner in $(CORNERS); do \
+		signoff sim benches/datasheet.toml trim_codes --corner $$corner --samples 0 --out build/plots/trim_codes/$$corner || exit 1; \
+	done
+	for bench in pulses supply_pair supply_single; do \
+		signoff sim benches/datasheet.toml $$bench --corner tt --samples 0 --out build/plots/$$bench/tt || exit 1; \
+	done
+	$(PYTHON) -m goplex.plots --runs build/plots --model-runs build/model --out doc
+
+# the results table of the datasheet and the README, from the last signoff run of both configurations
+RUN ?= the last signoff run in this tree
+results:
+	$(PYTHON) -m goplex.results_table --run "$(RUN)" --out doc/results_table.rst --readme README.md \
+		signoff/channel.toml=build/signoff/channel/spec/values.csv signoff/core.toml=build/signoff/core/spec/values.csv
+
+# long records from the model alone, with parameters from a model bench run at each corner
+MODEL_RUNS = $(foreach corner,$(CORNERS),$(corner)=build/model/$(corner))
+
+.PHONY: model-runs spectra linearity-long
+model-runs:
+	for corner in $(CORNERS); do \
+		signoff sim signoff/channel.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
+
+spectra: model-runs
+	$(PYTHON) -m goplex.spectra spectra $(MODEL_RUNS) --plot doc/model_spectra.png
+
+linearity-long: model-runs
+	$(PYTHON) -m goplex.spectra linearity $(MODEL_RUNS)
