@@ -60,7 +60,7 @@ xup_n_src up_n_src_c rise vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as
 xup_n_src_casc up_n pcasc up_n_src_c vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same as the cascodes
 xup_n_sink up_n fall_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode
 xup_n_diode up_n up_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of xcharge_n
-xup_p_src up_p fall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a branch load, uncascoded near its diode level
+xup_p_src up_p fall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a branch load, uncascoded, so it copies about 8% low 0.27 V below vdd
 xup_p_sink up_p_sink_c rise_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode
 xup_p_sink_casc up_p ncasc up_p_sink_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the cascodes
 xup_p_diode up_p up_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half of xcharge_p
@@ -102,7 +102,7 @@ xboost_n_src boost_n_src_c rise vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1
 xboost_n_src_casc boost_n pcasc boost_n_src_c vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same as the cascodes
 xboost_n_sink boost_n fall_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode
 xboost_n_diode boost_n boost_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one driver finger
-xboost_n_pull boost_n ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 3 uA, above the tracking currents
+xboost_n_pull boost_n ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 1.6 uA, above the tracking currents
 cwire_boost_n boost_n vss 10f ; wire estimate
 xboost_p_src boost_p fall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as the up sources
 xboost_p_sink boost_p_sink_c rise_half vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copies the half-branch diode

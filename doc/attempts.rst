@@ -46,7 +46,15 @@ Function, short trigger and event during reset
 2. Peak detector up-node pulls raised from about 0.3 to 0.4 µA: 4 events held at tt, with the 2 fC peak held 0.06 mV high.
 3. The ``ifb`` line grounded while ``csa_rst`` is high, so that the Krummenacher tails start at full current (tried on a copy of the CSA pair): the ss_hot run is no longer void, but holds 1 event of 4. Not kept.
 4. The fast phase of 60 cycles and the first event 0.5 µs after it (kept, see the start-up attempts): no run is void any more. In the whole run of the previous commit the chain held 4 events at tt, 3 at ff_cold and ss_hot and 2 at ss_cold. The 2 fC peak was held 1.5 mV low at ff_cold, 5.7 mV high at ss_hot and 11.7 mV low at ss_cold (3.7 mV for a 15.4 mV peak), while the 10 to 100 fC peaks were within 5%.
-5. The peak detector's slew boost (kept, see the nonlinearity attempts) and, before it, its main drivers split into copies of their diode with larger hold capacitors: the second moved the 2 fC hold at tt by 5 mV and was not kept. The small-signal hold depends on the balance between the dead band's lag and the drivers' creep after the peak, which moves with the bias at the slow corners. No change aimed at the slow corners' small-signal hold has been tried yet.
+5. The peak detector's slew boost (kept, see the nonlinearity attempts) and, before it, its main drivers split into copies of their diode with larger hold capacitors: the second moved the 2 fC hold at tt by 5 mV and was not kept. The small-signal hold depends on the balance between the dead band's lag and the drivers' creep after the peak, which moves with the bias at the slow corners.
+
+6. The detector's rectifier pmos sources (``xup_p_src`` and ``xdown_n_src``) 30% over, alone and then with the up-node pulls cut to about a quarter. On its own bench (``signoff sim signoff/channel.toml block_pdet --corner C --samples 0``) the detector as it stands holds the 20 mV pulse 0.03 mV low at tt, 4.41 mV high at ss_hot, 4.12 mV low at ss_cold and 1.74 mV low at ff_cold, close to the chain's errors for 2 fC. An operating point of a copy of the block with ammeters on its drivers, run in ngspice with signoff's header of each corner, shows why: while tracking, ``xcharge_p`` and ``xdischarge_n`` both conduct, by 144 nA at tt, 243 nA at ss_hot, 97 nA at ff_cold and 2.5 nA at ss_cold, and the held common-mode loop sinks their sum. The uncascoded pmos sources copy about 8% low, which lets the two pmos rectifiers overlap. In peak mode ``xcharge_p`` goes on charging ``hold_p`` with that current, and the held error follows it. With the sources 30% over, the rest current fell to 0.01 to 26 nA and the 20 mV errors to 7.81 mV low at tt, 6.09 at ss_hot, 3.97 at ss_cold and 8.20 at ff_cold, the dead band's lag alone. With the up pulls also cut (``xup_n_pull`` as four devices in series, ``xup_p_pull`` at l=8) they were 1.33 mV low at tt, 0.27 mV low at ss_hot, 0.88 mV high at ss_cold and 0.85 mV low at ff_cold, and the 100 mV pulse 4.85 mV high at ss_cold. The spread over the corners fell from 8.5 to 2.2 mV, but tt stays outside 1 mV and the rest point of the tracking loop is still set by whatever small current is left. Not kept, and the chain was not run.
+
+7. The sources of attempt 6 with the pulls as they were, and a switched bleed of about 0.15 µA that draws ``hold_p`` down and ``hold_n`` up while ``pd_rst`` is high (two nfets of w=0.42 l=14.5 in series from ``ib``, one pfet of w=0.55 l=5.3 from ``pbias``, each behind a minimum switch on the hold side), so that the tracking loop rests on the up path at a known current. On the block bench the 20 mV pulse was held 7.07 mV high at tt, 7.42 at ss_hot, 6.56 at ss_cold and 7.41 at ff_cold, and the 100 mV pulse 7.2 to 9.2 mV high. The hold now moves the same way at every corner, but the up path overshoots by its rest current after the peak. In ngspice runs of copies of the block on the same deck, with signoff's header of each corner, a bleed of two thirds and of half that current left it 4.5 to 6.0 mV high, and up pulls twice as strong moved it by at most 0.4 mV while the tracking offset grew to 16 to 19 mV. Not kept, and the chain was not run.
+
+8. Attempt 7 with the bleed's switches moved to the supply end of each stack, so that after the release the stacks' channels go on drawing charge from the hold nodes. On the block bench the 20 mV pulse was held 0.20 mV low at tt, 0.09 mV high at ss_hot, 0.41 mV high at ss_cold and 0.13 mV high at ff_cold, the 100 mV pulse within 2.2 mV and the 1 V pulse within 17 mV, but the hold drooped 2.9 to 3.3 mV over its 200 ns, because the overshoot is cancelled by a draw that ends with time and not by a set charge. ``signoff sim signoff/channel.toml chain --corner C --samples 0`` then held 3 events at tt (the 2 fC peak of 19.65 mV held at 16.98 mV, a gain of 9.80 mV/fC) and 2 at ss_cold (15.40 mV held at 11.65 mV, and after the 100 fC event the hold nodes did not come back within 10 mV). The held baseline before the four events moved between −21.7 and −8.6 mV at tt, since after each event the bleed drags the held difference back onto the up path more slowly than the events come. Not kept, because it loses the tt event. The runs at ss_hot and ff_cold, ``loop_pd`` and ``linearity`` were not made for it.
+
+None of the three mends the small-signal hold, and the detector is as it was. Attempts 6 and 7 show that a hold within 1 mV at every corner needs two things at once: a rest point of the tracking loop that is set on purpose (not by the pmos rectifiers' overlap), and a peak-mode up path that stops at that same point without a current left to bleed off after the peak.
 
 In the same whole run the event during reset was held right at tt, ss_hot and ff_cold and 8% low at ss_cold. The short trigger came there right after a pile-up event and was held at none of the four corners, with ``trig`` high for 170 to 192 ns instead of about 50 ns at three of them. The controller alone, in Icarus with the same sequence of ``trig`` pulses, arms and holds that event, so the cause lies in the analog path and has not been found. The deck now runs the short trigger from idle first, for its row, and again after the pile-up as a printed case (``after_pileup_held``).
 

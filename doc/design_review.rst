@@ -211,11 +211,36 @@ Findings of the first cut
    * - F13
      - major
      - A 2.5 fC event at a 2 fC threshold that comes 700 ns after a pile-up event kept ``trig`` high for 170 to 192 ns and was not held, at three corners of the whole run, although the controller alone arms and holds it.
-     - Open. The ``events`` deck prints ``after_pileup_held`` for this case, and the ``short_trigger`` row judges the event from idle.
-     - ``events`` (``after_pileup_held``, ``next_trig_ns``).
+     - Open. The cause was found in a run of the ``events`` deck at tt with its waveforms written out: 600 ns after the 2.5 fC and 10 fC pile-up, ``outp − outn`` still sits about 5 mV below its idle level, because the CSA's slow feedback discharge is not cancelled by a pole-zero network in the shaper. A 2.5 fC event (24.8 mV) then reaches only about 19.8 mV, right at the 2 fC threshold, so ``trig`` either stays over it for 170 ns or does not fire at all. A pole-zero cancellation in the shaper's first stage is the fix that it needs. The deck prints whether ``trig`` fired and the baseline for this case, and the pile-up row reads ``pileup`` from a clean 10 fC event after it.
+     - ``events`` (``after_pileup_held``, ``next_fired``, ``next_trig_ns``, ``next_base_mv``).
    * - F14
      - major
      - At the slow corners the peak detector holds a 2 fC peak several millivolts off (5.7 mV high at ss_hot, 11.7 mV low at ss_cold), because its small-signal dead band and the drivers' creep after the peak no longer cancel.
      - Open; listed in ``signoff/pending`` under the function, short-trigger and event-during-reset rows.
      - ``chain``, ``events``.
 
+   * - F15
+     - major
+     - With ``rst_n`` low from time zero, as after power-on, the catch latch and the two pile-up flops never saw an edge on their clears, so ``pd_rst`` was unknown after reset until the first ``trig`` and ``pileup`` after the first event. d_cosim gives ``rst_n`` an edge at time zero, so the channel benches never showed it.
+     - Each clear carries a state term that is redundant in logic but falls at the first clock edge in reset. Yosys proves the old and new RTL equivalent.
+     - ``logic`` (``test_power_on`` in ``tb/test_power_on.py``).
+   * - F16
+     - minor
+     - A pulse sampled by the synchronizer at the clock edge just before the return to idle is still in the synchronizer at idle, so it starts an event one cycle later instead of being lost while the detector tracks back.
+     - None. Only the second synchronizer flop feeds the logic (R16); ``busy`` covers the pulses that are lost. The reference model predicts the same event.
+     - ``logic`` (``test_pulse_during_hold_and_track``).
+   * - F17
+     - minor
+     - ``vq`` dips 4.2 to 5.5 mV for 100 fC, against the 1.4 to 3.3 mV that the plan assumed, so the common-mode charge on both CSAs is larger than planned.
+     - The model carries the gain error that it causes, which is linear in charge.
+     - ``model`` (parameter ``vq_dip_mv_fc``).
+   * - F18
+     - minor
+     - At the cap corners the dummy is 8.8 or 11.2 pF against the fixed 10 pF detector, so the rail's noise reaches the pair's output through ``vq`` and the model's three-term fit books it mostly as 1/f noise. The total ENC agrees with ``.noise``, but the split between the noise terms at those corners says nothing about the input devices.
+     - Open. A rail term fitted from a ``.noise`` of ``vq`` is not built.
+     - ``model`` (``enc_agree_pct`` and the per-term ENC lines).
+   * - F19
+     - minor
+     - One controller deck of 8.8 µs, run after every row of the limits, set the end of the CI run at about 29 minutes, with four cores idle for its last ten.
+     - The deck is split in two (``events`` and ``events_reset``), each with its own start-up, and the longer one is run first.
+     - CI run times in the README.
