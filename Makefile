@@ -15,10 +15,15 @@ tables:
 	$(PYTHON) -m goplex.gmid --out goplex/tables
 	$(PYTHON) -m goplex.delay --out goplex/tables
 
+# The core's sign-off is short and runs beside the channel's; its log is printed once it ends.
 test: rtl extract
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/core.toml
-	signoff run signoff/channel.toml
+	mkdir -p build/logs
+	signoff run signoff/core.toml > build/logs/core.log 2>&1 & core=$$!; \
+	signoff run signoff/channel.toml; channel=$$?; \
+	wait $$core; status=$$?; \
+	cat build/logs/core.log; \
+	[ $$channel -eq 0 ] && [ $$status -eq 0 ]
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

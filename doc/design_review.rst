@@ -242,5 +242,5 @@ Findings of the first cut
    * - F19
      - minor
      - One controller deck of 8.8 µs, run after every row of the limits, set the end of the CI run at about 29 minutes, with four cores idle for its last ten.
-     - The deck is split in two (``events`` and ``events_reset``), each with its own start-up, and the longer one is run first.
+     - The deck is split in two, each with its own start-up: ``events`` (the short trigger, the event during reset and the overload), whose rows come first, and ``events_pileup``. The core's sign-off runs beside the channel's.
      - CI run times in the README.

@@ -58,7 +58,7 @@ From the clean-clone CI run of 0271c8f.
 
 The whole channel is on transistors: `bias`, `rail`, `csa_pair` (with `csa`, `csa_bias` and `csa_dummy`), `shaper` (with `shaper_ota`, `shaper_bias`, `shaper_cr` and `shaper_rc`), `pdet` and `disc`, wired in `blocks/channel.spice`. The CSA pair is drawn (`layout/csa_pair.py`, described in `doc/layout.rst`) and passes DRC and LVS in `signoff/core.toml`, and every channel bench simulates its extracted netlist with capacitance, while the other blocks stay schematics with estimated wire loads. Every block has a bench of its own (`benches/block_*.sp`), and every transistor row of the specification has its bench.
 
-The controller (`rtl/readout_ctrl.sv`) runs in the `chain`, `events` and `events_reset` benches through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Its self-checking cocotb testbench and power-on reset test (`tb/`, described in `tb/README.rst`) are the bench `logic`, and it goes through the stock OpenROAD flow on sky130hd (`flow/`, described in `flow/README.rst`) as the bench `flow`. The model of gain errors and noise (`goplex/model.py`, described in `doc/model.rst`) is fitted at each corner by the bench `model` and gives the long spectra and the fine linearity record.
+The controller (`rtl/readout_ctrl.sv`) runs in the `chain`, `events` and `events_pileup` benches through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Its self-checking cocotb testbench and power-on reset test (`tb/`, described in `tb/README.rst`) are the bench `logic`, and it goes through the stock OpenROAD flow on sky130hd (`flow/`, described in `flow/README.rst`) as the bench `flow`. The model of gain errors and noise (`goplex/model.py`, described in `doc/model.rst`) is fitted at each corner by the bench `model` and gives the long spectra and the fine linearity record.
 
 Four faults are planted as `[[fault]]` entries, each a patch under `tests/faults/` that signoff applies to a copy: the bias start-up device removed, the shaper's first-stage feedback capacitors drawn at twice their area (caught by the model's gain row), and `pd_rst` released at the synchronized trigger (caught by `logic`) in `signoff/channel.toml`, and one dummy row left out of the drawn array in `signoff/core.toml`.
 
@@ -75,7 +75,7 @@ ngspice 45 with d_cosim and Icarus Verilog's `ivlng` library, Icarus Verilog, Py
 | command | what it does |
 |---|---|
 | `make` | compiles the controller and runs the whole channel with it at typical (`signoff sim signoff/channel.toml chain --corner tt`), printing the held peaks and the figures |
-| `make test` | builds and extracts the layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, then prints `signoff/pending` |
+| `make test` | builds and extracts the layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, side by side, then prints `signoff/pending` |
 | `make tables` | sweeps the gm/ID tables and the discriminator's delay table into `goplex/tables` |
 | `make rtl` | compiles the controller and its d_cosim wrapper under Icarus |
 | `make layout` | draws the CSA pair with gdstk into `build/layout/csa_pair.gds` (`layout/csa_pair.py`) |
@@ -102,8 +102,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | `threshold` | trip point of the discriminator at the shaper's baseline from a slow ramp of `vth`, in fC |
 | `power` | idle current of vdda from a transient |
 | `chain` | the channel's own trim search, then 2, 10, 50 and 100 fC at a 1 fC threshold with the controller |
-| `events` | with the controller: 2.5 fC at a 2 fC threshold, a second pulse before the hold (pile-up), and the same 2.5 fC after the pile-up |
-| `events_reset` | with the controller at a 1 fC threshold: 100 fC with 10 fC during the detector's reset and the next 10 fC, then 1 pC |
+| `events` | with the controller: 2.5 fC at a 2 fC threshold, then at 1 fC 100 fC with 10 fC during the detector's reset and the next 10 fC, then 1 pC |
+| `events_pileup` | with the controller: a second pulse before the hold (pile-up), 2.5 fC after it, and a clean 10 fC event |
 | `model` | the channel's block runs that fit the model (`benches/model_blocks.sp`), `.noise` of the same netlist, and the model's ENC, gain and peaking time beside the transistors' |
 | `logic` | the controller's cocotb testbench and reset test (`tb/run_logic.py`) |
 | `flow` | the controller through the OpenROAD flow at slow and fast with a 5% derate (`flow/run`) |
