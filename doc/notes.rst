@@ -129,3 +129,15 @@ Metal 4 over the MIM plates
 Reference pulse in the core bench
    In ``core_step`` a reference pulse placed before the supply step left a slowly decaying tail (0.6 fC per 500 ns) in the measuring window, which read 0.51 fC at tt. The pulse now comes after the window, and the figure is the stepped run less an identical run without the step, because the common mode still drifts a little after reset at the ss corners.
 
+
+Controller and model
+--------------------
+
+Catch latch after power-on
+   With ``rst_n`` low from time zero, the catch latch and the two pile-up flops never saw an edge on their clears, so ``pd_rst`` was unknown after reset until the first ``trig``. d_cosim gives ``rst_n`` an edge at time zero, so the channel benches never showed it, and the reset test of the controller's testbench found it. Each clear now holds a state term that is redundant in logic and falls at the first clock edge in reset.
+
+Event after a pile-up
+   A 2.5 fC event 700 ns after a pile-up of 2.5 and 10 fC rides on a 5 mV undershoot of ``outp − outn`` (``next_base_mv`` of ``events_pileup`` at tt), so it reaches only the 2 fC threshold. In one run ``trig`` stayed over it for 170 ns, in a run of the same deck with a shorter transient it did not fire at all, and the pile-up row, which read ``pileup`` from that event's ``valid``, had no value. The row now reads it from a clean 10 fC event after it, and the marginal event is printed. The undershoot needs a pole-zero cancellation in the shaper, which is not built.
+
+Plain CR-RC² in the model
+   A model with the CR-RC² transfer alone missed the channel's peak per fC by about 20%. The model's shaper carries a double pole for the bandwidth of the CSA and of the shaper's amplifiers, and the Krummenacher discharge of Cf, both fitted to the whole chain from the strip current.
