@@ -67,11 +67,11 @@ meas tran supply_a avg i(vdd) from=13u to=13.9u
 let supply_ma = -supply_a*1e3
 let sig_drift_mv = 1e3*(sig_op - sig_early)
 print supply_ma sig_drift_mv
-if (vq_op < 1.1) | (vq_op > 1.42)
-  echo Error: vq outside 1.1 to 1.42 V
+if (vq_op < 0.95) | (vq_op > 1.45)
+  echo Error: vq outside 0.95 to 1.45 V
 end
-if (det_in_op < 0.3) | (det_in_op > 0.5) | (replica_in_op < 0.3) | (replica_in_op > 0.5)
-  echo Error: a csa input outside 0.3 to 0.5 V
+if (det_in_op < 0.12) | (det_in_op > 0.3) | (replica_in_op < 0.12) | (replica_in_op > 0.3)
+  echo Error: a csa input outside 0.12 to 0.3 V
 end
 if (sig_op < 0.45) | (sig_op > 0.8) | (ref_op < 0.45) | (ref_op > 0.8)
   echo Error: a csa output outside 0.45 to 0.8 V

@@ -97,11 +97,11 @@ foreach level 1.71 1.89
   meas tran replica_op find v(xpair.replica_in) at=11.9u
   meas tran sig_op find v(sig) at=11.9u
   meas tran ref_op find v(ref) at=11.9u
-  if (vq_op < 1.0) | (vq_op > 1.6)
-    echo Error: vq outside 1.0 to 1.6 V
+  if (vq_op < 0.95) | (vq_op > 1.45)
+    echo Error: vq outside 0.95 to 1.45 V
   end
-  if (main_op < 0.2) | (main_op > 0.6) | (replica_op < 0.2) | (replica_op > 0.6)
-    echo Error: a csa input outside 0.2 to 0.6 V
+  if (main_op < 0.12) | (main_op > 0.3) | (replica_op < 0.12) | (replica_op > 0.3)
+    echo Error: a csa input outside 0.12 to 0.3 V
   end
   if (sig_op < 0.45) | (sig_op > 0.8) | (ref_op < 0.45) | (ref_op > 0.8)
     echo Error: a csa output outside 0.45 to 0.8 V

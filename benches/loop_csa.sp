@@ -47,7 +47,7 @@ let window_vq = v(vq)
 let window_sig = v(sig)
 let window_ref = v(ref)
 print window_vq window_sig window_ref
-if (window_vq < 1.1) or (window_vq > 1.6) or (window_sig < 0.3) or (window_sig > 1.0) or (window_ref < 0.3) or (window_ref > 1.0)
+if (window_vq < 0.95) or (window_vq > 1.45) or (window_sig < 0.3) or (window_sig > 1.0) or (window_ref < 0.3) or (window_ref > 1.0)
   echo Error: csa operating point outside its window
 end
 

@@ -76,11 +76,11 @@ foreach level 1.71 1.89
 
   * csa inputs where they work, or the run is void
   op
-  if (v(vq) < 1.1) or (v(vq) > 1.6)
-    echo Error: vq outside 1.1 to 1.6 V at $level V
+  if (v(vq) < 0.95) or (v(vq) > 1.45)
+    echo Error: vq outside 0.95 to 1.45 V at $level V
   end
-  if (v(det_in) < 0.3) or (v(det_in) > 0.5) or (v(xpair.replica_in) < 0.3) or (v(xpair.replica_in) > 0.5)
-    echo Error: a csa input outside 0.3 to 0.5 V at $level V
+  if (v(det_in) < 0.12) or (v(det_in) > 0.3) or (v(xpair.replica_in) < 0.12) or (v(xpair.replica_in) > 0.3)
+    echo Error: a csa input outside 0.12 to 0.3 V at $level V
   end
 
   * rejection of vdda at vq, at 20 MHz and the worst up to there

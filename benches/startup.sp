@@ -60,8 +60,8 @@ foreach ramp 1u 100u
   let sig_final = v(xchannel.sig)[points-1]
   let ref_final = v(xchannel.ref)[points-1]
   let bias_final = v(xchannel.ib_csa)[points-1]
-  if (vq_final < 1.1) or (vq_final > 1.6)
-    echo Error: vq ends outside 1.1 to 1.6 V
+  if (vq_final < 0.95) or (vq_final > 1.45)
+    echo Error: vq ends outside 0.95 to 1.45 V
   end
   if (sig_final < 0.3) or (sig_final > 1.0) or (ref_final < 0.3) or (ref_final > 1.0)
     echo Error: a csa output ends outside 0.3 to 1.0 V

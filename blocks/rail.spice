@@ -37,26 +37,26 @@ xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 a
 xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=29 pd=206 ps=206 ; cascode for the whole 1.27 mA
 
 * reference
-* vq is held one replica V_SG above a fraction of a zero-temperature-coefficient nfet V_GS, so the csa inputs sit near 0.32 V at every corner.
+* vq is held one replica V_SG above a fraction of a zero-temperature-coefficient nfet V_GS, so the csa inputs sit near 0.2 V at every corner.
 xtop top top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA, low threshold to leave its copies room
 xtop_sink top ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA, same size as xdiode_ib
 xreplica sense sense vq vq sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 uA, the density of the csa input
 xreplica_sink sense ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, half of xdiode_ib
 xztc_src ztc top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
 xztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; near zero temperature coefficient at 2.5 uA/sq
-xdivider_top0 ztc top_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; one 15.5 kohm unit, 8 of 13 above target
+xdivider_top0 ztc top_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; one 15.5 kohm unit, 10 of 13 above target so the csa inputs idle near 0.2 V
 xdivider_top1 top_1 top_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_top2 top_2 top_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_top3 top_3 top_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_top4 top_4 top_5 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_top5 top_5 top_6 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_top6 top_6 top_7 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
-xdivider_top7 top_7 target vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
-xdivider_bottom0 target bottom_1 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
-xdivider_bottom1 bottom_1 bottom_2 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
-xdivider_bottom2 bottom_2 bottom_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top7 top_7 top_8 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top8 top_8 top_9 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_top9 top_9 target vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
+xdivider_bottom2 target bottom_3 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
 xdivider_bottom3 bottom_3 bottom_4 vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; same unit as xdivider_top0
-xdivider_bottom4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; 5 of 13 units of 15.5 kohm
+xdivider_bottom4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; 3 of 13 units of 15.5 kohm
 
 * shunt loop
 * The error amplifier drives the shunt gate directly, and the series RC on that node puts a zero below the crossover set by the 50 pF on vq.

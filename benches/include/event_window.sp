@@ -8,8 +8,8 @@ meas tran window_sig_drift find v(xchannel.sig) at=$drift_at
 let window_cm = (window_p + window_n)/2
 let window_drift_mv = (window_sig - window_sig_drift)*1e3
 print window_vq window_sig window_ref window_cm window_drift_mv
-if (window_vq < 1.1) or (window_vq > 1.6)
-  echo Error: vq outside 1.1 to 1.6 V
+if (window_vq < 0.95) or (window_vq > 1.45)
+  echo Error: vq outside 0.95 to 1.45 V
 end
 if (window_sig < 0.3) or (window_sig > 1.0) or (window_ref < 0.3) or (window_ref > 1.0)
   echo Error: a csa baseline is outside 0.3 to 1.0 V

@@ -9,8 +9,8 @@ let window_bias_csa = v(xchannel.ib_csa)
 let window_bias_shaper = v(xchannel.ib_sh)
 let window_supply_ma = -i(vdda_source)*1e3
 print window_vq window_sig window_ref window_cm window_bias_csa window_bias_shaper window_supply_ma
-if (window_vq < 1.1) or (window_vq > 1.6)
-  echo Error: vq outside 1.1 to 1.6 V
+if (window_vq < 0.95) or (window_vq > 1.45)
+  echo Error: vq outside 0.95 to 1.45 V
 end
 if (window_sig < 0.3) or (window_sig > 1.0) or (window_ref < 0.3) or (window_ref > 1.0)
   echo Error: a csa baseline is outside 0.3 to 1.0 V
