@@ -1,6 +1,7 @@
 false triggers with the logic aggressor toggling
 
 * 100 readout-clock cycles at a 2 fC threshold; one 10 fC reference event at 2300 ns must fire
+* the threshold is set from the gain of the trim search and printed in fC at the reference event's gain
 .param trim_code = 1
 .param threshold_fc = 2
 .param charge_fc = 10
@@ -22,8 +23,11 @@ save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel
 .include benches/include/window.sp
 .include benches/include/trim_search.sp
 
+* the 2 fC threshold at the gain that the search measured at this corner
+alterparam gain_mv_fc = $&trim_gain_mv_fc
 alterparam charge_fc = 10
 alterparam charge_start = 2300n
+set search_gain = "$&trim_gain_mv_fc"
 reset
 tran 0.2n 2550n
 let diff = v(xchannel.outp) - v(xchannel.outn)
@@ -52,7 +56,9 @@ meas tran aggressor_current avg i(vddd_source) from=100n to=2290n
 let excursion_fc = max_of(diff_high - base, base - diff_low)*1e3/gain_mv_fc
 let hold_fc = (held_after - held_before)*1e3/gain_mv_fc
 let aggressor_ma = -aggressor_current*1e3
-print gain_mv_fc reference_fired false_triggers excursion_fc hold_fc aggressor_ma
+let threshold_mv = 2*$search_gain
+let threshold_fc = threshold_mv/gain_mv_fc
+print threshold_mv threshold_fc gain_mv_fc reference_fired false_triggers excursion_fc hold_fc aggressor_ma
 
 * where a miss comes from: vq and each csa input against their levels at 100 ns
 meas tran vq_start find v(xchannel.vq) at=100n
