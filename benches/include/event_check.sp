@@ -1,6 +1,6 @@
 * one event from start: a single hold, the held peak against the shaper's own peak
 * of the same event within 5% or 1 mV, and both hold nodes back within 10 mV
-let stop = start + 650n
+let stop = start + 500n
 let in_event = (later gt start)*(later lt stop)
 let holds = floor(mean(hold_rising*in_event)*(points - 1) + 0.5)
 let hold_time = vecmin(later + (1 - hold_rising*in_event))
