@@ -3,7 +3,8 @@ disturbance of the csa pair alone from a 100 mV supply step with 1 ns edges
 .param charge_fc = 10
 .param charge_start = 12.8u
 
-xpair det_in det_ref sig ref vq csa_rst fb_fast ib ifb ifb_fast vdd 0 csa_pair
+.include benches/include/dummy_code.sp
+xpair det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib ifb ifb_fast vdd 0 csa_pair
 * the control section sets the specification's step levels, which hold whatever the corner
 vdd_source vdd 0 pwl(0 {vdd} 12u {vdd})
 

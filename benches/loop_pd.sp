@@ -14,7 +14,8 @@ cwire_vcm vcm 0 80f
 
 * the csa pair and shaper at their baseline drive the detector, which tracks
 xrail vq ib_rail vdd 0 rail
-xcsa det_in 0 sig ref vq csa_rst fb_fast ib_csa ifb ifb_fast vdd 0 csa_pair
+.include benches/include/dummy_code.sp
+xcsa det_in 0 sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd 0 csa_pair
 cstrip strip 0 10p
 rstrip strip det_in 50
 vcsa_rst csa_rst 0 0

@@ -11,7 +11,8 @@ vbias_rail bias_rail ib_rail 0
 xrail vq ib_rail rail_vdd 0 rail
 cwire_vq vq 0 40f
 vload vq load_vq 0
-xpair det_in det_ref sig ref load_vq csa_rst fb_fast ib_csa ifb ifb_fast vdda 0 csa_pair
+.include benches/include/dummy_code.sp
+xpair det_in det_ref sig ref load_vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdda 0 csa_pair
 
 * csas released, as in the channel's benches
 vcsa_rst csa_rst 0 0
