@@ -273,35 +273,82 @@ class Mim:
         return []
 
 
-UNIT = 22.21
+UNIT = 11.02
 UNIT_PITCH = UNIT + 2.0
+PLATE = 0.3
+GROUPS = ["det_ref", "plate0", "plate1", "plate2", "plate3", "plate4"]
+SWITCHES = [(2, 1), (4, 1), (8, 1), (16, 2), (32, 4)]
 
 
-def dummy_array(canvas, x, y, columns=4, rows=7):
-    """ten unit MIM capacitors in the inner two by five, ringed by units whose plates are both on the bottom plate"""
+def dummy_groups(columns, rows):
+    """the net of each core unit: 24 fixed units on det_ref and 1, 2, 4, 8 and 16 units on plate0 to plate4
+
+    Every group but plate0 is made of pairs mirrored through the centre unit, which plate0 takes, so each
+    group's centroid is the array's. Pairs are handed out from the centre outwards to the group furthest
+    behind its share.
+    """
+    counts = {"det_ref": 24, "plate0": 1, "plate1": 2, "plate2": 4, "plate3": 8, "plate4": 16}
+    centre = (columns // 2, rows // 2)
+    cells = [(column, row) for row in range(rows) for column in range(columns)]
+    first_half = [cell for cell in cells if cells.index(cell) < cells.index(centre)]
+    first_half.sort(key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
+    net = {centre: "plate0"}
+    given = {name: 0 for name in counts}
+    given["plate0"] = 1
+    pairs = sum(counts.values()) // 2
+    for index, cell in enumerate(first_half):
+        name = max((name for name in counts if given[name] < counts[name]),
+                   key=lambda name: (counts[name] * (index + 1) / pairs - given[name], counts[name]))
+        mirror = (2 * centre[0] - cell[0], 2 * centre[1] - cell[1])
+        net[cell] = net[mirror] = name
+        given[name] += 2
+    return net
+
+
+def dummy_array(canvas, x, y, columns=7, rows=13):
+    """a 5 by 11 core of unit MIM capacitors, ringed by units whose plates are both on det_ref
+
+    Each core unit has its own bottom plate, taken down by a met2 track under its column to det_ref's frame
+    or, for the trimmed groups, to the channel below the array. Returns the riser point for replica_in,
+    the frame's outline and the x of every met2 track that enters the channel.
+    """
     margin = 1.6
     right, top = x + (columns - 1) * UNIT_PITCH + UNIT, y + (rows - 1) * UNIT_PITCH + UNIT
     core_left, core_bottom = x + UNIT_PITCH, y + UNIT_PITCH
     core_right, core_top = x + (columns - 2) * UNIT_PITCH + UNIT, y + (rows - 2) * UNIT_PITCH + UNIT
-    canvas.box("met3", x - margin, y - margin, right + margin, top + margin)
+    net = dummy_groups(columns - 2, rows - 2)
 
-    # the active top plates are reached by narrow met4 strips, since Magic counts met4 over a plate as wiring
+    # det_ref frame under the ring
+    canvas.box("met3", x - margin, y - margin, right + margin, core_bottom - 2.0 + PLATE)
+    canvas.box("met3", x - margin, core_top + 2.0 - PLATE, right + margin, top + margin)
+    canvas.box("met3", x - margin, y - margin, core_left - 2.0 + PLATE, top + margin)
+    canvas.box("met3", core_right + 2.0 - PLATE, y - margin, right + margin, top + margin)
+
+    # the core's top plates are reached by narrow met4 strips, since Magic counts met4 over a plate as wiring
     for column in range(1, columns - 1):
         middle = x + column * UNIT_PITCH + UNIT / 2
         canvas.box("met4", middle - 0.3, core_bottom, middle + 0.3, core_top + 1.4)
     canvas.box("met4", core_left, core_top + 0.6, core_right, core_top + 1.4)
 
+    tracks = []
     for column in range(columns):
+        feet = {}
         for row in range(rows):
             left, bottom = x + column * UNIT_PITCH, y + row * UNIT_PITCH
             canvas.box("capm", left, bottom, left + UNIT, bottom + UNIT)
             if 0 < column < columns - 1 and 0 < row < rows - 1:
-                for vy in range(11):
-                    canvas.square("via3", left + UNIT / 2, bottom + 1.105 + 2.0 * vy, 0.2)
+                name = net[(column - 1, row - 1)]
+                canvas.box("met3", left - PLATE, bottom - 0.7, left + UNIT + PLATE, bottom + UNIT + PLATE)
+                for vy in range(5):
+                    canvas.square("via3", left + UNIT / 2, bottom + 1.51 + 2.0 * vy, 0.2)
+                track = left + 1.0 + 1.8 * GROUPS.index(name)
+                canvas.square("via2", track, bottom - 0.4, 0.2)
+                low, high = feet.get(name, (bottom - 0.4, bottom - 0.4))
+                feet[name] = (min(low, bottom - 0.4), max(high, bottom - 0.4))
                 continue
-            for vx in range(11):
-                for vy in range(11):
-                    canvas.square("via3", left + 1.105 + 2.0 * vx, bottom + 1.105 + 2.0 * vy, 0.2)
+            for vx in range(5):
+                for vy in range(5):
+                    canvas.square("via3", left + 1.51 + 2.0 * vx, bottom + 1.51 + 2.0 * vy, 0.2)
             canvas.box("met4", left, bottom, left + UNIT, bottom + UNIT)
 
             # tie the top plate down to the bottom plate on the side away from the core
@@ -318,8 +365,41 @@ def dummy_array(canvas, x, y, columns=4, rows=7):
                 canvas.box("met4", edge, middle_y - 1.0, edge + sign * 1.2, middle_y + 1.0)
                 for k in (-0.6, 0, 0.6):
                     canvas.square("via3", edge + sign * 0.8, middle_y + k, 0.2)
-    riser = (core_left + core_right) / 2
-    return riser, core_top + 1.0, (x - margin, y - margin, right + margin, top + margin)
+
+        # bottom plates: det_ref lands on the frame, the groups leave at the foot of the array
+        for name, (low, high) in feet.items():
+            track = x + column * UNIT_PITCH + 1.0 + 1.8 * GROUPS.index(name)
+            if name == "det_ref":
+                canvas.box("met2", track - DROP / 2, y - 0.8 - 0.185, track + DROP / 2, high + 0.185)
+                canvas.square("via2", track, y - 0.8, 0.2)
+            else:
+                canvas.box("met2", track - DROP / 2, low - 0.185, track + DROP / 2, high + 0.185)
+                canvas.fixed.append(snap(track))
+                tracks.append(Pin(name, snap(track), snap(track), snap(low), "met2"))
+    riser = x + 3 * UNIT_PITCH + UNIT + 1.0
+    return riser, core_top + 1.0, (x - margin, y - margin, right + margin, top + margin), tracks
+
+
+def dummy_switches(canvas, x, top, tracks):
+    """the five group switches in a row below their channel, which meets det_ref's frame at its top edge"""
+    first = len(canvas.pins)
+    nets = ["dtrim0", "dtrim1", "dtrim2", "dtrim3", "dtrim4", "plate0", "plate1", "plate2", "plate3", "plate4",
+            "det_ref"]
+    channel = Channel(canvas, top - 1.2 - (len(nets) - 1) * TRACK_PITCH - 1.0, nets)
+    canvas.box("met3", min(pin.low for pin in tracks) - 1.0, channel.y["det_ref"] - TRACK / 2,
+               max(pin.low for pin in tracks) + 1.0, top)
+    row = fill(Row(canvas, x, channel.bottom, "up", 8), [("vss", "n")] + [
+        Mos(f"xswitch{bit}", "n", f"plate{bit} dtrim{bit} det_ref vss", w, 0.15, nf=nf)
+        for bit, (w, nf) in enumerate(SWITCHES)])
+
+    # the switches' tap reaches vss through the substrate, so its pins stay out of the channel
+    pins = [pin for pin in canvas.pins[first:] if pin.net != "vss"]
+    del canvas.pins[first:]
+    channel.route(pins + tracks)
+    for bit in range(5):
+        name = f"dtrim{bit}"
+        canvas.label("met3", name, sum(channel.span[name]) / len(channel.span[name]), channel.y[name])
+    return row.low
 
 
 class Channel:
@@ -641,7 +721,8 @@ def build():
 
     # input row, the dummy array below it, the bias block to the left, the two csas above the channel
     row_low, row_high = input_row(top, 0)
-    riser, riser_y, outline = dummy_array(top, -(UNIT_PITCH * 2 - 1.0), row_low - 3.0 - 6 * UNIT_PITCH - UNIT - 1.6)
+    riser, riser_y, outline, tracks = dummy_array(top, -(UNIT_PITCH * 3 + UNIT / 2), row_low - 3.0 - 12 * UNIT_PITCH - UNIT - 1.6)
+    dummy_switches(top, -10.0, outline[1], tracks)
     nets = ["replica_in", "det_in", "fold_main", "fold_replica", "vq", "sig", "ref", "ib", "ib_main", "ib_replica",
             "ifb", "ifb_fast", "csa_rst", "fb_fast", "vdd", "vss"]
     channel = Channel(top, row_high + 1.0, nets, extra=[("replica_in", riser)])
