@@ -338,13 +338,13 @@ def dummy_array(canvas, x, y, columns=7, rows=13):
             canvas.box("capm", left, bottom, left + UNIT, bottom + UNIT)
             if 0 < column < columns - 1 and 0 < row < rows - 1:
                 name = net[(column - 1, row - 1)]
-                canvas.box("met3", left - PLATE, bottom - 0.7, left + UNIT + PLATE, bottom + UNIT + PLATE)
+                canvas.box("met3", left - PLATE, bottom - 0.6, left + UNIT + PLATE, bottom + UNIT + PLATE)
                 for vy in range(5):
                     canvas.square("via3", left + UNIT / 2, bottom + 1.51 + 2.0 * vy, 0.2)
                 track = left + 1.0 + 1.8 * GROUPS.index(name)
-                canvas.square("via2", track, bottom - 0.4, 0.2)
-                low, high = feet.get(name, (bottom - 0.4, bottom - 0.4))
-                feet[name] = (min(low, bottom - 0.4), max(high, bottom - 0.4))
+                canvas.square("via2", track, bottom - 0.35, 0.2)
+                low, high = feet.get(name, (bottom - 0.35, bottom - 0.35))
+                feet[name] = (min(low, bottom - 0.35), max(high, bottom - 0.35))
                 continue
             for vx in range(5):
                 for vy in range(5):
@@ -386,8 +386,13 @@ def dummy_switches(canvas, x, top, tracks):
     nets = ["dtrim0", "dtrim1", "dtrim2", "dtrim3", "dtrim4", "plate0", "plate1", "plate2", "plate3", "plate4",
             "det_ref"]
     channel = Channel(canvas, top - 1.2 - (len(nets) - 1) * TRACK_PITCH - 1.0, nets)
-    canvas.box("met3", min(pin.low for pin in tracks) - 1.0, channel.y["det_ref"] - TRACK / 2,
-               max(pin.low for pin in tracks) + 1.0, top)
+
+    # narrow straps up to the frame, since a wide one would need more room beside the plate4 track
+    left, right = min(pin.low for pin in tracks), max(pin.low for pin in tracks)
+    for step in range(int((right - left) / 8.0) + 1):
+        strap = left + step * 8.0 + 0.9
+        canvas.box("met3", strap - 0.5, channel.y["det_ref"] - TRACK / 2, strap + 0.5, top)
+    canvas.box("met3", left - 1.0, channel.y["det_ref"] - TRACK / 2, right + 1.0, channel.y["det_ref"] + TRACK / 2)
     row = fill(Row(canvas, x, channel.bottom, "up", 8), [("vss", "n")] + [
         Mos(f"xswitch{bit}", "n", f"plate{bit} dtrim{bit} det_ref vss", w, 0.15, nf=nf)
         for bit, (w, nf) in enumerate(SWITCHES)])

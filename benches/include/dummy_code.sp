@@ -1,7 +1,8 @@
 * dummy trim code: an own 10 pF array of the dummy's unit is measured at the corner with one ac point,
 * and the code whose dummy lies nearest 10 pF is left in dummy_code for the dtrim buffers
-* An open group still reaches det_ref through its switch's drain and its plate's capacitance to vss, in series
-* with the group, so both are counted. dummy_plate_ff is the plate's share per unit, from the extracted pair.
+* An open group still reaches det_ref and vss through its switch's drain and its plate's wiring, in series with
+* the group, so both are counted. The wiring figures are the extracted pair's, with the coupling between two
+* plates counted as to ground.
 
 .param dummy_code = 0
 
@@ -75,35 +76,37 @@ xdtrim4_buffer dtrim4_board 0 0 dtrim_logic dtrim_logic dtrim4 sky130_fd_sc_hd__
 
 .control
 ac lin 1 1meg 1meg
-let dummy_plate_ff = 3
 let dummy_unit_ff = imag(-i(vdummy_array))/(2*pi*1meg)*1e15/40
-let dummy_open0_ff = imag(-i(vdummy_drain0))/(2*pi*1meg)*1e15 + 1*dummy_plate_ff
-let dummy_open1_ff = imag(-i(vdummy_drain1))/(2*pi*1meg)*1e15 + 2*dummy_plate_ff
-let dummy_open2_ff = imag(-i(vdummy_drain2))/(2*pi*1meg)*1e15 + 4*dummy_plate_ff
-let dummy_open3_ff = imag(-i(vdummy_drain3))/(2*pi*1meg)*1e15 + 8*dummy_plate_ff
-let dummy_open4_ff = imag(-i(vdummy_drain4))/(2*pi*1meg)*1e15 + 16*dummy_plate_ff
+
+* wiring of the drawn array: replica_in to det_ref, then each group's plate to replica_in and to the rest
+let dummy_wire_ff = 68
+let dummy_group0_ff = 1*dummy_unit_ff + 2.2
+let dummy_group1_ff = 2*dummy_unit_ff + 4.5
+let dummy_group2_ff = 4*dummy_unit_ff + 8.9
+let dummy_group3_ff = 8*dummy_unit_ff + 18.4
+let dummy_group4_ff = 16*dummy_unit_ff + 36.6
+let dummy_open0_ff = imag(-i(vdummy_drain0))/(2*pi*1meg)*1e15 + 24
+let dummy_open1_ff = imag(-i(vdummy_drain1))/(2*pi*1meg)*1e15 + 50
+let dummy_open2_ff = imag(-i(vdummy_drain2))/(2*pi*1meg)*1e15 + 74
+let dummy_open3_ff = imag(-i(vdummy_drain3))/(2*pi*1meg)*1e15 + 160
+let dummy_open4_ff = imag(-i(vdummy_drain4))/(2*pi*1meg)*1e15 + 219
 
 * every code, the error against the 10 pF detector
 let dummy_best = 0
 let dummy_best_error = 1e6
 let dummy_try = 0
 repeat 32
-  let dummy_total_ff = 24*dummy_unit_ff
+  let dummy_total_ff = 24*dummy_unit_ff + dummy_wire_ff
   let dummy_bit = floor(dummy_try/1) - 2*floor(dummy_try/2)
-  let dummy_group = 1*dummy_unit_ff
-  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group + (1 - dummy_bit)*dummy_group*dummy_open0_ff/(dummy_group + dummy_open0_ff)
+  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group0_ff + (1 - dummy_bit)*dummy_group0_ff*dummy_open0_ff/(dummy_group0_ff + dummy_open0_ff)
   let dummy_bit = floor(dummy_try/2) - 2*floor(dummy_try/4)
-  let dummy_group = 2*dummy_unit_ff
-  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group + (1 - dummy_bit)*dummy_group*dummy_open1_ff/(dummy_group + dummy_open1_ff)
+  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group1_ff + (1 - dummy_bit)*dummy_group1_ff*dummy_open1_ff/(dummy_group1_ff + dummy_open1_ff)
   let dummy_bit = floor(dummy_try/4) - 2*floor(dummy_try/8)
-  let dummy_group = 4*dummy_unit_ff
-  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group + (1 - dummy_bit)*dummy_group*dummy_open2_ff/(dummy_group + dummy_open2_ff)
+  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group2_ff + (1 - dummy_bit)*dummy_group2_ff*dummy_open2_ff/(dummy_group2_ff + dummy_open2_ff)
   let dummy_bit = floor(dummy_try/8) - 2*floor(dummy_try/16)
-  let dummy_group = 8*dummy_unit_ff
-  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group + (1 - dummy_bit)*dummy_group*dummy_open3_ff/(dummy_group + dummy_open3_ff)
+  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group3_ff + (1 - dummy_bit)*dummy_group3_ff*dummy_open3_ff/(dummy_group3_ff + dummy_open3_ff)
   let dummy_bit = floor(dummy_try/16) - 2*floor(dummy_try/32)
-  let dummy_group = 16*dummy_unit_ff
-  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group + (1 - dummy_bit)*dummy_group*dummy_open4_ff/(dummy_group + dummy_open4_ff)
+  let dummy_total_ff = dummy_total_ff + dummy_bit*dummy_group4_ff + (1 - dummy_bit)*dummy_group4_ff*dummy_open4_ff/(dummy_group4_ff + dummy_open4_ff)
   if abs(dummy_total_ff - 10000) < dummy_best_error
     let dummy_best = dummy_try
     let dummy_best_error = abs(dummy_total_ff - 10000)
