@@ -310,7 +310,7 @@ def dummy_array(canvas, x, y, columns=7, rows=13):
 
     Each core unit has its own bottom plate, taken down by a met2 track under its column to det_ref's frame
     or, for the trimmed groups, to the channel below the array. Returns the riser point for replica_in,
-    the frame's outline and the x of every met2 track that enters the channel.
+    the frame's outline and the met2 tracks that end in the switches' channel.
     """
     margin = 1.6
     right, top = x + (columns - 1) * UNIT_PITCH + UNIT, y + (rows - 1) * UNIT_PITCH + UNIT

@@ -1,5 +1,5 @@
-* dummy trim code: an own 10 pF array of the dummy's unit is measured at the corner with one ac point,
-* and the code whose dummy lies nearest 10 pF is left in dummy_code for the dtrim buffers
+* The dummy code is taken from an own 10 pF array of the dummy's unit, measured at the corner with one ac
+* point. The code whose dummy lies nearest the 10 pF detector is left in dummy_code for the dtrim buffers.
 * An open group still reaches det_ref and vss through its switch's drain and its plate's wiring, in series with
 * the group, so both are counted. The wiring figures are the extracted pair's, with the coupling between two
 * plates counted as to ground.
