@@ -8,6 +8,7 @@ false triggers with the logic aggressor toggling
 .param charge_start = 2300n
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 .include benches/include/charge.sp

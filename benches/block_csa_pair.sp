@@ -5,6 +5,7 @@ csa pair and quiet rail block bench
 .include blocks/csa_dummy.spice
 .include blocks/rail.spice
 .include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 
 .param charge=10f
 .param ramp=0

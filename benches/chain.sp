@@ -1,7 +1,8 @@
 whole channel with the readout controller: events, short trigger, pile-up, event during reset and overload
 
-* trim_code comes from the channel's own search, run before this deck by goplex/chain.py
+* trim_code and dummy_code come from the channel's own search, run before this deck by goplex/chain.py
 .param trim_code = 1
+.param dummy_code = 0
 .param threshold_fc = 2
 
 * event times, every one 8 ns after a rising clock edge

@@ -8,6 +8,7 @@ disturbance of the csa pair alone from a 100 mV supply step with 1 ns edges
 .include blocks/bias.spice
 
 .include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 xpair det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib ifb ifb_fast vdd 0 csa_pair
 * the control section sets the specification's step levels, which hold whatever the corner
 vdd_source vdd 0 pwl(0 {vdd} 1.3u {vdd})

@@ -7,6 +7,7 @@ equivalent noise charge at 10 pF and 50 ns
 .param charge_start = 20n
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 .include benches/include/charge.sp

@@ -7,6 +7,7 @@ block figures for the channel model
 .param charge_start = 20n
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 .include benches/include/charge.sp

@@ -4,6 +4,7 @@ channel power at idle
 .param threshold_fc = 2
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 vrst pd_rst_board 0 {vddd}

@@ -12,6 +12,7 @@ xrail vq ib_rail rail_vdd 0 rail
 cwire_vq vq 0 40f
 vload vq load_vq 0
 .include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 xpair det_in det_ref sig ref load_vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdda 0 csa_pair
 
 * csas released, as in the channel's benches

@@ -8,6 +8,7 @@ start-up from all nodes at zero, fast and slow supply ramps
 .param reset_end = {ramp*1.71/vdd}
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 vdda_source vdda_board 0 pwl(0 0 {ramp} {vdd})
 vddd_source vddd_board 0 pwl(0 0 {ramp} {vddd})

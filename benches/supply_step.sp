@@ -10,6 +10,7 @@ disturbance from a 100 mV supply step with 1 ns edges
 .param step_at = 400n
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/charge.sp
 vdda_source vdda_board 0 ac 1 pwl(0 {step_from} {step_at} {step_from} {step_at+1n} {step_to})

@@ -1,8 +1,8 @@
 """Whole-channel run with the controller: its own trim search, then the events.
 
 The search runs as a deck of its own because d_cosim cannot restart the
-controller's simulation after a reset, so the chain deck gets the code as a
-parameter, and the thresholds its measured gain.
+controller's simulation after a reset, so the chain deck gets the peaking
+code and the dummy code as parameters, and the thresholds its measured gain.
 """
 
 import argparse
@@ -17,6 +17,8 @@ TRIM_LINE = re.compile(r"^\.param trim_code = \d+\s*$", re.MULTILINE)
 TRIM_FIGURE = re.compile(r"^trim_code = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 GAIN_LINE = re.compile(r"^\.param gain_mv_fc = [-+0-9.eE]+\s*$", re.MULTILINE)
 GAIN_FIGURE = re.compile(r"^shaper_gain_mv_fc = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+DUMMY_LINE = re.compile(r"^\.param dummy_code = \d+\s*$", re.MULTILINE)
+DUMMY_FIGURE = re.compile(r"^dummy_code = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class ChainError(RuntimeError):
@@ -104,6 +106,22 @@ def with_code(body, code):
     return TRIM_LINE.sub(f".param trim_code = {code}", body)
 
 
+def dummy_code(output):
+    found = DUMMY_FIGURE.findall(output)
+    if not found:
+        raise ChainError("the search printed no dummy_code")
+    code = float(found[-1])
+    if code != int(code) or not 0 <= code <= 31:
+        raise ChainError(f"dummy_code {found[-1]} is not a code")
+    return int(code)
+
+
+def with_dummy_code(body, code):
+    if len(DUMMY_LINE.findall(body)) != 1:
+        raise ChainError("the chain deck needs exactly one '.param dummy_code = N' line")
+    return DUMMY_LINE.sub(f".param dummy_code = {code}", body)
+
+
 def measured_gain(output):
     found = GAIN_FIGURE.findall(output)
     if not found:
@@ -136,7 +154,7 @@ def main(argv=None):
         sys.stdout.write(output)
         code = chosen_code(output)
         gain = measured_gain(output)
-        deck = with_gain(with_code(chain, code), gain)
+        deck = with_dummy_code(with_gain(with_code(chain, code), gain), dummy_code(output))
         output = simulate(compose(deck, setting, init, root), "chain", setting["SIGNOFF_DIR"])
         sys.stdout.write(output)
     except (ChainError, OSError) as error:

@@ -66,3 +66,21 @@ def test_gain_replaces_the_deck_parameter():
     assert ".param gain_mv_fc = 7.25\n" in chain.with_gain(body, 7.25)
     with pytest.raises(chain.ChainError):
         chain.with_gain(body.replace(".param gain_mv_fc = 10\n", ""), 7.25)
+
+
+def test_dummy_code_is_read_from_the_search():
+    output = "dummy_code = 3.0000000000e+00\ntrim_code = 1\ndummy_code = 1.5000000000e+01\n"
+    assert chain.dummy_code(output) == 15
+
+
+@pytest.mark.parametrize("output", ["trim_code = 1\n", "dummy_code = 2.5\n", "dummy_code = 32\n", "dummy_code = -1\n"])
+def test_search_without_a_dummy_code_fails(output):
+    with pytest.raises(chain.ChainError):
+        chain.dummy_code(output)
+
+
+def test_dummy_code_replaces_the_deck_parameter():
+    body = "title\n.param trim_code = 1\n.param dummy_code = 0\n.control\n.endc\n"
+    assert ".param dummy_code = 21\n" in chain.with_dummy_code(body, 21)
+    with pytest.raises(chain.ChainError):
+        chain.with_dummy_code(body.replace(".param dummy_code = 0\n", ""), 21)

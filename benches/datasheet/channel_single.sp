@@ -6,6 +6,7 @@
 .include benches/include/references.sp
 .include benches/include/controls.sp
 .include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 
 .subckt channel_single det_in det_ref ref_fixed vcm vth trim0 trim1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 csa_rst fb_fast pd_hold pd_rst trig hold_p hold_n vdd vss
 xbias ib_csa ib_rail ib_sh ib_pd ib_disc ifb ifb_fast vdd vss bias

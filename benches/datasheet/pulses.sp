@@ -6,6 +6,7 @@ shaper output and held peak for 2 to 100 fC
 .param charge_start = 20n
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 .include benches/include/charge.sp

@@ -9,6 +9,7 @@ supply-step response of the channel
 
 
 .include benches/include/channel.sp
+.include benches/include/dummy_code.sp
 .include benches/include/buffers.sp
 .include benches/include/charge.sp
 vdda_source vdda_board 0 pwl(0 1.71 {step_at} 1.71 {step_at+1n} 1.81)

@@ -5,7 +5,7 @@
 .include benches/include/detector.sp
 .include benches/include/references.sp
 .include benches/include/controls.sp
-.include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 .include blocks/channel.spice
 
 xchannel det_in det_ref vcm vth trim0 trim1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 csa_rst fb_fast pd_hold pd_rst trig hold_p hold_n vdda vssa channel

@@ -61,19 +61,6 @@ xdummy_switch3 dummy_drain3 0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.
 vdummy_drain4 dummy_drain4 0 dc 0 ac 1
 xdummy_switch4 dummy_drain4 0 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; as xswitch4 of the dummy
 
-* chip-side buffers for dtrim, on the logic supply
-vdtrim_logic dtrim_logic 0 {vddd}
-vdtrim0_board dtrim0_board 0 {vddd*(floor(dummy_code/1) - 2*floor(dummy_code/2))}
-vdtrim1_board dtrim1_board 0 {vddd*(floor(dummy_code/2) - 2*floor(dummy_code/4))}
-vdtrim2_board dtrim2_board 0 {vddd*(floor(dummy_code/4) - 2*floor(dummy_code/8))}
-vdtrim3_board dtrim3_board 0 {vddd*(floor(dummy_code/8) - 2*floor(dummy_code/16))}
-vdtrim4_board dtrim4_board 0 {vddd*(floor(dummy_code/16) - 2*floor(dummy_code/32))}
-xdtrim0_buffer dtrim0_board 0 0 dtrim_logic dtrim_logic dtrim0 sky130_fd_sc_hd__buf_2
-xdtrim1_buffer dtrim1_board 0 0 dtrim_logic dtrim_logic dtrim1 sky130_fd_sc_hd__buf_2
-xdtrim2_buffer dtrim2_board 0 0 dtrim_logic dtrim_logic dtrim2 sky130_fd_sc_hd__buf_2
-xdtrim3_buffer dtrim3_board 0 0 dtrim_logic dtrim_logic dtrim3 sky130_fd_sc_hd__buf_2
-xdtrim4_buffer dtrim4_board 0 0 dtrim_logic dtrim_logic dtrim4 sky130_fd_sc_hd__buf_2
-
 .control
 ac lin 1 1meg 1meg
 let dummy_unit_ff = imag(-i(vdummy_array))/(2*pi*1meg)*1e15/40
