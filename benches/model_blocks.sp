@@ -24,12 +24,8 @@ vcopy_gate copy_gate_node 0 dc {copy_gate} ac 1
 vcopy_drain copy_drain_node 0 0.35
 xcopy_input copy_drain_node copy_gate_node copy_source_node copy_source_node sky130_fd_pr__pfet_01v8 w=1000 l=0.3 nf=50 ad=145 as=145 pd=1029 ps=1029
 
-* one dummy unit at this corner, on its own probe
-vprobe_dummy probe_dummy 0 dc 0 ac 1
-xprobe_dummy probe_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
 .control
-save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(xchannel.ib_csa) v(xchannel.ib_sh) i(vdda_source) v(hold_p) v(hold_n) v(det_in) i(vprobe_dummy) i(vcopy_gate)
+save v(xchannel.outp) v(xchannel.outn) v(xchannel.vq) v(xchannel.sig) v(xchannel.ref) v(xchannel.ib_csa) v(xchannel.ib_sh) i(vdda_source) v(hold_p) v(hold_n) v(det_in) i(vcopy_gate)
 .include benches/include/window.sp
 let input_level = v(det_in)
 set vq_level = "$&window_vq"
@@ -83,7 +79,7 @@ end
 alterparam charge_fc = 0
 reset
 ac dec 20 1k 1g
-write model_ac.raw v(xchannel.sig) v(xchannel.ref) v(xchannel.outp) v(xchannel.outn) v(det_in) v(xchannel.vq) i(vprobe_dummy)
+write model_ac.raw v(xchannel.sig) v(xchannel.ref) v(xchannel.outp) v(xchannel.outn) v(det_in) v(xchannel.vq)
 
 * noise of the csa pair and of the whole chain at 10 pF
 noise v(xchannel.sig, xchannel.ref) inoise dec 20 1k 1g

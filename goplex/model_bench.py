@@ -14,7 +14,6 @@ from . import chain, enc, model, raw
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*Error\b.*$", re.MULTILINE)
 DETECTOR_PF = 10.0
-DUMMY_UNITS = 10
 NOISE_BAND = (1e4, 3e7)
 SHAPER_BAND = (1e5, 1e8)
 GAIN_FREQUENCY = 1e6
@@ -104,14 +103,15 @@ def fit(folder, found, corner):
     helds = need(found, "held_late_mv_10", "held_late_mv_50", "held_late_mv_100")
     held_early_10, held_late_10, vq_dip_100, input_device_pf = need(
         found, "held_early_mv_10", "held_late_mv_10", "vq_dip_mv_100", "input_device_pf")
+    # the trimmed dummy as the code rule reckons it at this corner
+    dummy_pf, = need(found, "dummy_expected_pf")
 
-    frequency, sig, ref, outp, outn, det_in, vq, probe = columns(
+    frequency, sig, ref, outp, outn, det_in, vq = columns(
         os.path.join(folder, "model_ac.raw"), "frequency", "v(xchannel.sig)", "v(xchannel.ref)",
-        "v(xchannel.outp)", "v(xchannel.outn)", "v(det_in)", "v(xchannel.vq)", "i(vprobe_dummy)")
+        "v(xchannel.outp)", "v(xchannel.outn)", "v(det_in)", "v(xchannel.vq)")
     omega = 2 * np.pi * GAIN_FREQUENCY
     csa = sig - ref
     shaper_transfer = (outp - outn) / csa
-    dummy_pf = DUMMY_UNITS * abs(at_frequency(frequency, probe, GAIN_FREQUENCY).imag) / omega * 1e12
     transimpedance = abs(at_frequency(frequency, csa, GAIN_FREQUENCY))
     # the input device sees its gate against vq, which moves with the signal
     open_loop_ac = -at_frequency(frequency, sig / (det_in - vq), GAIN_FREQUENCY)
