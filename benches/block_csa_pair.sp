@@ -31,6 +31,11 @@ xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11.05
 xrail vq ib_rail vdd 0 rail
 xpair det_in det_ref sig ref vq csa_rst fb_fast ib_csa ifb ifb_fast vdd 0 csa_pair
 
+* fold saturation probes
+* Each copies its fold sink's gate at the sink's density, so its V_DSsat is the sink's.
+xsense_main vdd xpair.xmain_ib_quiet 0 0 sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsense_replica vdd xpair.xreplica_ib_quiet 0 0 sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98
+
 * shaper input loads
 cload_sig sig virtual 1p
 cwire_sig sig 0 50f
@@ -39,7 +44,11 @@ cwire_ref ref 0 50f
 vvirtual virtual 0 0.6
 
 .control
-save v(sig) v(ref) v(vq) v(det_in) v(xpair.replica_in) i(vdd) i(vprobe)
+save v(sig) v(ref) v(vq) v(det_in) v(xpair.replica_in) i(vdd) i(vprobe) v(xpair.fold_main) v(xpair.fold_replica)
+save @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_main.msky130_fd_pr__nfet_01v8[id] @m.xsense_replica.msky130_fd_pr__nfet_01v8[id]
+save @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id] @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id] @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id] @m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * supply rejection at 20 MHz, csas in reset
 ac dec 20 1k 100meg
@@ -64,7 +73,38 @@ meas tran sig_op find v(sig) at=13.9u
 meas tran ref_op find v(ref) at=13.9u
 meas tran sig_early find v(sig) at=13.5u
 meas tran supply_a avg i(vdd) from=13u to=13.9u
-let supply_ma = -supply_a*1e3
+meas tran sense_a avg @m.xsense_main.msky130_fd_pr__nfet_01v8[id] from=13u to=13.9u
+let supply_ma = -supply_a*1e3 - 2*sense_a*1e3
+
+* reset against operation: the pair's draw on vq is what the rail's source gives less its own legs and shunt
+let rail_own = @m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id] + @m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
+let pair_draw = abs(@m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id]) - abs(rail_own) - @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id] - @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran draw_reset avg pair_draw from=1.3u to=1.49u
+meas tran draw_operation avg pair_draw from=13u to=13.9u
+let vq_draw_reset_ua = 1e6*draw_reset
+let vq_draw_operation_ua = 1e6*draw_operation
+let vq_draw_step_ua = vq_draw_operation_ua - vq_draw_reset_ua
+print vq_draw_reset_ua vq_draw_operation_ua vq_draw_step_ua
+meas tran fold_main_reset find v(xpair.fold_main) at=1.45u
+meas tran fold_replica_reset find v(xpair.fold_replica) at=1.45u
+meas tran vdsat_main_reset find @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] at=1.45u
+meas tran vdsat_replica_reset find @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat] at=1.45u
+meas tran fold_main_operation find v(xpair.fold_main) at=13.9u
+meas tran fold_replica_operation find v(xpair.fold_replica) at=13.9u
+meas tran vdsat_main_operation find @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] at=13.9u
+meas tran vdsat_replica_operation find @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat] at=13.9u
+let fold_margin_reset_mv = 1e3*min(fold_main_reset - vdsat_main_reset, fold_replica_reset - vdsat_replica_reset)
+let fold_margin_operation_mv = 1e3*min(fold_main_operation - vdsat_main_operation, fold_replica_operation - vdsat_replica_operation)
+print fold_main_reset vdsat_main_reset fold_main_operation vdsat_main_operation fold_margin_reset_mv fold_margin_operation_mv
+meas tran sig_release find v(sig) at=1.52u
+meas tran ref_release find v(ref) at=1.52u
+meas tran sig_fast_end find v(sig) at=2u
+meas tran ref_fast_end find v(ref) at=2u
+let release_sig_mv = 1e3*(sig_release - sig_op)
+let release_ref_mv = 1e3*(ref_release - ref_op)
+let fast_end_sig_mv = 1e3*(sig_fast_end - sig_op)
+let fast_end_ref_mv = 1e3*(ref_fast_end - ref_op)
+print release_sig_mv release_ref_mv fast_end_sig_mv fast_end_ref_mv
 let sig_drift_mv = 1e3*(sig_op - sig_early)
 print supply_ma sig_drift_mv
 if (vq_op < 0.95) | (vq_op > 1.45)
