@@ -44,7 +44,7 @@ cwire_ref ref 0 50f
 vvirtual virtual 0 0.6
 
 .control
-save v(sig) v(ref) v(vq) v(det_in) v(xpair.replica_in) i(vdd) i(vprobe) v(xpair.fold_main) v(xpair.fold_replica)
+save v(sig) v(ref) v(vq) v(det_in) v(xpair.replica_in) i(vdd) i(vprobe) v(xpair.xmain_fold) v(xpair.xreplica_fold)
 save @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsense_main.msky130_fd_pr__nfet_01v8[id] @m.xsense_replica.msky130_fd_pr__nfet_01v8[id]
 save @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id] @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id] @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -85,12 +85,12 @@ let vq_draw_reset_ua = 1e6*draw_reset
 let vq_draw_operation_ua = 1e6*draw_operation
 let vq_draw_step_ua = vq_draw_operation_ua - vq_draw_reset_ua
 print vq_draw_reset_ua vq_draw_operation_ua vq_draw_step_ua
-meas tran fold_main_reset find v(xpair.fold_main) at=1.45u
-meas tran fold_replica_reset find v(xpair.fold_replica) at=1.45u
+meas tran fold_main_reset find v(xpair.xmain_fold) at=1.45u
+meas tran fold_replica_reset find v(xpair.xreplica_fold) at=1.45u
 meas tran vdsat_main_reset find @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] at=1.45u
 meas tran vdsat_replica_reset find @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat] at=1.45u
-meas tran fold_main_operation find v(xpair.fold_main) at=13.9u
-meas tran fold_replica_operation find v(xpair.fold_replica) at=13.9u
+meas tran fold_main_operation find v(xpair.xmain_fold) at=13.9u
+meas tran fold_replica_operation find v(xpair.xreplica_fold) at=13.9u
 meas tran vdsat_main_operation find @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] at=13.9u
 meas tran vdsat_replica_operation find @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat] at=13.9u
 let fold_margin_reset_mv = 1e3*min(fold_main_reset - vdsat_main_reset, fold_replica_reset - vdsat_replica_reset)

@@ -451,7 +451,7 @@ def build_csa():
     """one csa without its input device, which sits in the shared row; out and fb are one net in the pair"""
     canvas = Canvas("csa")
     p, n = "p", "n"
-    nets = ["vss", "fold", "ib_quiet", "vcn", "rst", "in", "idle", "level_low", "level_turn", "out", "copy", "vcn_raw",
+    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "level_low", "level_turn", "idle", "in", "out", "copy", "vcn_raw",
             "ib", "fast", "fast_b", "vref", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb", "pc_raw",
             "pb_raw", "load", "level_load", "level_drain", "vq", "pc", "pb", "vdd"]
     channel = Channel(canvas, 0, nets)
