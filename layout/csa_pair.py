@@ -515,8 +515,8 @@ def build_csa():
         Mos("xreset_out", n, "out rst vref vss", 0.5, 0.15),
         Mos("xreset_in", n, "in rst idle vss", 0.5, 0.15),
         Mos("xlevel_sink", n, "level_turn ib_quiet vss vss", 2.2, 2),
-        Mos("xlevel_diode", n, "level_low level_low vss vss", 16, 4, nf=2),
-        Mos("xlevel_mirror", n, "idle level_low vss vss", 16, 4, nf=2),
+        Mos("xlevel_diode", n, "level_low level_low vss vss", 16, 4),
+        Mos("xlevel_mirror", n, "idle level_low vss vss", 16, 4),
         Mim("out", "in", 10.4, 10.45),
     ])
     foot = lower.low - 1.0
