@@ -61,12 +61,12 @@ xreset_in in rst idle vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * The sink's copy is turned around into a wide nfet, since a sink at the sink's own density would sit in triode at 0.2 V.
 * The resistor keeps the copy's drain near the fold level, because at the input's length its V_SG follows V_SD.
 * The turn-around draws from vq, so the leg costs no supply power, and it stays on after reset, so the draw on vq does not step.
-xlevel level_drain idle vq vq sky130_fd_pr__pfet_01v8 w=4.4 l=0.3 ad=1.28 as=1.28 pd=9.38 ps=9.38 ; 2.5 uA, V_SD 0.77 V as the input's 0.77 V at tt; w set so that the pair's draw steps 0.4 uA at tt
-xlevel_drop level_drain idle vss sky130_fd_pr__res_high_po w=0.35 l=68 ; about 63 kohm, 0.16 V at 2.5 uA, the fold's height above the input
+xlevel level_drain idle vq vq sky130_fd_pr__pfet_01v8 w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 3.6 uA, V_SD 0.77 V as the input's at tt; 7 um shares the input finger's model bin, and the pair's draw steps 0.8 uA at tt
+xlevel_drop level_drain idle vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 46 kohm, 0.17 V at 3.6 uA, the fold's height above the input
 xlevel_sink level_turn ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; 9.2 uA, V_DS 0.48 V against V_DSsat 0.23 V at tt, 0.42 V against 0.18 V at ss, -20 C
 xlevel_turn level_turn level_turn vq vq sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 9.2 uA, low threshold leaves xlevel_sink 0.42 V at ss, -20 C
-xlevel_feed level_low level_turn vq vq sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a quarter of xlevel_turn, 2.9 uA at tt
-xlevel_diode level_low level_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2.9 uA, weak inversion, V_DSsat 0.08 V at tt
+xlevel_feed level_low level_turn vq vq sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/8 of xlevel_turn, 3.6 uA at tt
+xlevel_diode level_low level_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3.6 uA, weak inversion, V_DSsat 0.08 V at tt
 xlevel_mirror idle level_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; V_DS 0.20 V against V_DSsat 0.08 V at tt, 0.17 V against 0.06 V at ss, -20 C
 xlevel_load level_load pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.22 uA at tt, the load's share of the input current
 xlevel_cascode idle pc level_load vdd sky130_fd_pr__pfet_01v8 w=0.48 l=1 ad=0.14 as=0.14 pd=1.54 ps=1.54 ; gives xlevel_load the load's V_SD, 0.38 V at tt

@@ -479,9 +479,9 @@ def build_csa():
         Mos("xlevel_load", p, "level_load pb vdd vdd", 0.42, 8),
         Mos("xlevel_cascode", p, "idle pc level_load vdd", 0.48, 1),
         ("vq", p),
-        Mos("xlevel", p, "level_drain idle vq vq", 4.4, 0.3),
+        Mos("xlevel", p, "level_drain idle vq vq", 7, 0.3),
         Mos("xlevel_turn", p, "level_turn level_turn vq vq", 8, 1, lvt=True),
-        Mos("xlevel_feed", p, "level_low level_turn vq vq", 2, 1, lvt=True),
+        Mos("xlevel_feed", p, "level_low level_turn vq vq", 3, 1, lvt=True),
     ])
     filters = fill(Row(canvas, start + 0.3, upper.high + 1.0, "down", 0.42), [
         ("ib", p),
@@ -492,7 +492,7 @@ def build_csa():
                                                      ("pc", "pc_half"), ("vcn_raw", "vcn_half"), ("vcn", "vcn_half")], 150)
     for first, second in zip(ends[::2], ends[1::2]):
         canvas.box("met1", first[0] - 0.5, first[1] - 0.175, second[0] + 0.5, second[1] + 0.175)
-    heads(canvas, resistors(canvas, 3.5, filters.high + 2.0 + 6 * 1.0 + 1.5, [("level_drain", "idle")], 68))
+    heads(canvas, resistors(canvas, 3.5, filters.high + 2.0 + 6 * 1.0 + 1.5, [("level_drain", "idle")], 50))
     lower = fill(Row(canvas, start, 0, "up", 20), [
         ("vss", n),
         Mos("xcap_ib0", n, "vss ib_quiet vss vss", 20, 20),
