@@ -13,7 +13,7 @@ Block diagram
     det_in --[Rs]--> main CSA ----sig--> +--------+ outp  +--------+ hold_p
      Cdet 10 pF        |                 | CR-RC2 |-----> |  peak  |------->
     det_ref -------> replica CSA --ref-> | shaper |-----> |detector|------->
-    (10 pF dummy)      |                 +--------+ outn  +--------+ hold_n
+    (trimmed dummy)    |                 +--------+ outn  +--------+ hold_n
                  rail (vq)                   |  trim1, trim0    ^ pd_hold, pd_rst
                                    vth, vcm > disc --trig--> readout_ctrl (clk, rst_n)
                  bias: beta multiplier, ib_*, ifb, ifb_fast
@@ -29,10 +29,10 @@ Block diagram
      - cascoded beta multiplier on res_high_po with a start-up circuit, and the mirrored reference currents of every block (10 µA each), and the CSAs' feedback current in the nA range with its raised start-up value
      - ``blocks/bias.spice``
    * - ``rail``
-     - quiet rail ``vq`` for both CSA input devices, about 1.27 mA of source capability
+     - quiet rail ``vq`` for both CSA input devices: a cascoded pfet current source from ``vdda`` and a slow shunt loop to ``vssa``
      - ``blocks/rail.spice``
    * - ``csa_pair``
-     - main and replica CSA (folded cascode, Krummenacher feedback, Cf = 225 fF), their bias and the 10 pF dummy; drawn
+     - main and replica CSA (folded cascode, Krummenacher feedback, Cf = 225 fF, reset switches that hold each output at its reference and each input at its idle level), their cascoded bias and the dummy of 6 pF and five switched groups (0.25 to 4 pF); drawn
      - ``blocks/csa_pair.spice``, ``layout/csa_pair.py``
    * - ``shaper``
      - differential CR-RC² in two stages with a 2-bit trim of every time constant
@@ -80,6 +80,10 @@ The analog channel (``blocks/channel.spice``) has the pins below. Logic levels a
      - in
      - CMOS
      - peaking trim, code 2·trim1 + trim0 scales every shaper time constant by 1, 1.32, 1.72 or 2.04
+   * - ``dtrim4`` to ``dtrim0``
+     - in
+     - CMOS on ``vdda``
+     - dummy trim, code 16·dtrim4 + 8·dtrim3 + 4·dtrim2 + 2·dtrim1 + dtrim0 adds 0.25 pF a step to the dummy's fixed 6 pF (6 to 13.75 pF at the typical MIM corner); set once for the die and detector
    * - ``csa_rst``, ``fb_fast``
      - in
      - CMOS
@@ -161,13 +165,15 @@ Operating conditions
 
 The trim code must be set for the corner. Every testbench that needs it searches the four codes for the peak nearest 50 ns and sets the code before it measures. A chip team that places the channel must do the same once after power-up, from a test pulse or from the spread of the data.
 
+The dummy code must match the replica's dummy to the detector, because the difference of the two CSAs cancels a step of ``vq`` only as far as the two input capacitances agree. A product sets it once for each die and detector, from the detector's capacitance and the die's MIM capacitance (read from a capacitor monitor), or by stepping the supply and taking the code of the smallest response. Every testbench that holds the CSA pair measures an array of 40 unit MIMs of its own at the corner with one ac point and takes the code whose dummy is nearest 10 pF, counting what an open group still adds through its switch's drain and its plate's wiring (``benches/include/dummy_code.sp``). The codes found are 15 at tt, 10 at ss_hot and ss_cold and 20 at ff_cold.
+
 Start-up
 --------
 
 1. The supply rises, and the beta multiplier starts from its start-up device.
 2. ``rst_n`` is held low while the supply rises. The controller holds ``csa_rst`` high, which closes both CSAs' reset switches, and holds ``pd_rst`` high.
 3. After ``rst_n`` is released, ``csa_rst`` stays high for 20 clock cycles (0.5 µs), then ``fb_fast`` raises the CSAs' feedback current for 60 cycles (1.5 µs) so that their outputs settle to idle.
-4. The channel is then ready. The testbenches place their first event 2.6 µs after the release of ``rst_n``.
+4. The channel is then ready. The whole-channel testbench places its first event 0.28 µs after ``fb_fast`` falls, 2.26 µs after the release of ``rst_n``.
 
 Readout sequence
 ----------------

@@ -242,5 +242,105 @@ Findings of the first cut
    * - F19
      - minor
      - One controller deck of 8.8 µs, run after every row of the limits, set the end of the CI run at about 29 minutes, with four cores idle for its last ten.
-     - The deck is split in two, each with its own start-up: ``events`` (the short trigger, the event during reset and the overload), whose rows come first, and ``events_pileup``. The core's sign-off runs beside the channel's.
+     - The deck was split in two, each with its own start-up, and the core's sign-off runs beside the channel's. The two decks and ``chain`` were later joined into one deck after one start-up (R40).
      - CI run times in the README.
+
+Findings of the third review
+----------------------------
+
+These findings came from a reading of the landed channel with runs of the supply step on each group of blocks, an operating point of the rail and a clean-clone CI run. Whether a row is met is recorded in the README's results and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R26
+     - major
+     - ``core_step`` fed ``vq`` from a behavioural source and the bias lines from ideal sources, so no vdda step reached ``vq``, and ``core_disturbance`` read 0.03 to 0.38 fC while the channel read 0.35 to 5.3 fC.
+     - ``core_step`` holds the schematic ``rail`` and ``bias`` on the stepped supply and starts from the released operating point.
+     - ``core_disturbance`` at every corner.
+   * - R27
+     - blocker
+     - The rail's source ran in triode (V_SD 0.131 V against V_DSsat 0.150 V at tt) with about 9.8 kΩ of output resistance, 11.8 µA per 100 mV.
+     - Inputs at about 0.2 V; the source and its cascode in saturation at every corner, the cascode regulated; the gate diode's mirror ratio cut.
+     - ``rail`` prints every current into ``vq`` with its change per 100 mV at every corner; ``rail_step_charge``.
+   * - R28
+     - major
+     - The CSA bias's turn-around mirrors were not cascoded and moved each input current by 6.6 µA per 100 mV.
+     - The turn-around and its feeds are cascoded, each cascode gate one resistor drop from its mirror's gate.
+     - ``rail`` (each CSA's input current and its change per 100 mV).
+   * - R29
+     - minor
+     - ``aggressor`` set its 2 fC threshold from the nominal 10 mV/fC.
+     - The threshold comes from the gain that the deck's own trim search measures, and is printed in mV and in fC.
+     - ``false_trigger`` at every corner (``threshold_mv``, ``threshold_fc``).
+   * - R30
+     - blocker
+     - With ``vq``, the package ground and the ``det_ref`` return ideal, 0.6 mV of ``vq`` and the fixed dummy's 12% error at ff and −20 °C still left 0.47 fC.
+     - The dummy is 6 pF and five switched groups (0.25 to 4 pF), set by ``dtrim0`` to ``dtrim4``; every bench that holds the pair takes its code from a 10 pF MIM array of its own.
+     - ``supply_step`` at the chosen code and at the codes on either side; ``disturbance`` and ``disturbance_mismatch``.
+   * - R31
+     - major
+     - The shaper's output offset (about 10 mV sigma) set a threshold spread of 1.25 fC.
+     - Open. A baseline holder around the shaper is not built yet.
+     - ``threshold_spread``; listed in ``signoff/pending``.
+   * - R32
+     - major
+     - The peak detector's tracking loop rested where its rectifiers' overlap put it, and its up path kept charging after the peak.
+     - Open. The two-phase detector is not built yet.
+     - ``function``, ``short_trigger``, ``reset_event``; listed in ``signoff/pending``.
+   * - R33
+     - major
+     - Start-up had no figure at any corner, because the bias filters, the rail and ``ifb`` settle long after ``csa_rst`` falls.
+     - Open. Bypasses of every bias filter, a start-up mode of the rail and a driven ``ifb`` are not built yet.
+     - ``startup``; listed in ``signoff/pending``.
+   * - R34
+     - major
+     - The model's noise terms came from a free fit that no device supports.
+     - Open. Physical noise parameters are not built yet.
+     - ``model_agreement``.
+   * - R35
+     - major
+     - ENC at ss_hot was 1786 e, and no bench named its largest contributors.
+     - The trimmed dummy removes the rail's share. A table of the largest contributors is not built yet.
+     - ``enc`` at every corner.
+   * - R36
+     - blocker
+     - With the inputs at 0.2 V, a reset switch across Cf let the fold sink leave saturation, so each CSA drew 20 to 55 µA less from ``vq`` in reset.
+     - While ``csa_rst`` is high, ``xreset_out`` holds each output at the feedback's reference and ``xreset_in`` holds each input at the idle level of a copy of the input stage on ``vq``.
+     - ``block_csa_pair`` and ``rail`` print the pair's draw on ``vq`` in reset and in operation.
+   * - R37
+     - major
+     - A 0.25 mV window on ``vq`` at the end of reset leaves 2.5 fC in each CSA, more than the slow feedback can remove within the start-up limit.
+     - Open, with the start-up of R33.
+     - ``startup``; listed in ``signoff/pending``.
+   * - R38
+     - major
+     - The ENC forecast at ss_hot left out at least 616 e, most of it the fold sink's.
+     - Open. The fold sink's noise is not reduced yet.
+     - ``enc`` at every corner.
+   * - R39
+     - major
+     - The dummy trim's switches are in series with their groups and add series noise, and open groups leave tens of fF to vss.
+     - Each switch is sized for R_on × C_group of about 0.1 ns at tt, and the code rule counts each open group's switch drain and plate wiring.
+     - ``enc`` at every corner with the chosen code; ``supply_step`` at the codes on either side.
+   * - R40
+     - major
+     - The three controller decks took 113 of the run's CPU minutes, each with its own 2.6 µs start-up.
+     - One whole-channel deck (``chain``) holds every controller row after one start-up, its first event 0.28 µs after ``fb_fast`` falls and its events 525 ns apart; the codes on either side are run at the four corners only.
+     - CPU time of each bench in the README.
+   * - R41
+     - minor
+     - The plan claimed 1.5% of trimmed error for any detector from 7 to 11.9 pF and put the signal's dip of ``vq`` below the model's fit.
+     - The plan states one step of error over that range and the model's dip.
+     - ``supply_step`` at the codes on either side; the model's ``vq_dip_mv_fc``.
+   * - R42
+     - major
+     - ngspice's per-device noise totals put the fold sinks and the input devices first at tt and the rail's devices first at ss_hot, against the model's split.
+     - The trim first. The fold sink and the table of contributors are not built yet.
+     - ``enc`` at every corner.
