@@ -7,6 +7,10 @@ slower. Fingers with the same model, terminals and length become one device
 with their widths, areas and perimeters summed and nf set to their count.
 Fingers with every terminal on one net (dummies) and MIM units with both
 plates on one net are dropped. Parasitic capacitors are kept as they are.
+
+Each merged device is named from its drain, gate and source nets, so that a
+bench can probe it by name after the layout changes. Its source is the end on
+the bulk net, otherwise the end that most fingers list as source.
 """
 
 import re
@@ -16,6 +20,7 @@ from collections import OrderedDict
 MOS = re.compile(r"^sky130_fd_pr__[pn]fet_")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+UNSAFE = re.compile(r"[^A-Za-z0-9_]")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
@@ -70,11 +75,9 @@ def merge(lines):
                 raise MergeError(f"already a multi-finger device: {line}")
             ends = tuple(sorted((drain, source)))
             key = (model, ends, gate, bulk, values["l"])
-            group = groups.setdefault(key, {"count": 0, "sums": dict.fromkeys(SUMMED, 0.0),
-                                            "drain": drain, "source": source})
+            group = groups.setdefault(key, {"count": 0, "fingers": []})
             group["count"] += 1
-            for name in SUMMED:
-                group["sums"][name] += values.get(name, 0.0)
+            group["fingers"].append((drain, source, values))
             body.append(key)
         elif words and words[0][0] in "xX" and len(words) >= 4 and words[3].startswith("sky130_fd_pr__cap_mim"):
             if words[1] != words[2]:
@@ -86,9 +89,12 @@ def merge(lines):
     if not groups:
         raise MergeError("the netlist has no MOSFET")
 
+    for key, group in groups.items():
+        orient(key, group)
+    names = device_names(groups)
+
     out = list(header)
     written = set()
-    index = 0
     for item in body:
         if isinstance(item, str):
             out.append(item)
@@ -99,11 +105,51 @@ def merge(lines):
         model, _, gate, bulk, length = item
         group = groups[item]
         sums = group["sums"]
-        out.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} "
+        out.append(f"{names[item]} {group['drain']} {gate} {group['source']} {bulk} {model} "
                    f"w={sums['w']:.6g} l={length:.6g} nf={group['count']} "
                    f"ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
-        index += 1
     return out + footer
+
+
+def orient(key, group):
+    _, ends, _, bulk, _ = key
+    if ends[0] == bulk or ends[1] == bulk:
+        source = bulk
+    else:
+        votes = {end: 0 for end in ends}
+        for _, finger_source, _ in group["fingers"]:
+            votes[finger_source] += 1
+        source = ends[1] if votes[ends[1]] > votes[ends[0]] else ends[0]
+    drain = ends[1] if source == ends[0] else ends[0]
+    group["drain"], group["source"] = drain, source
+
+    # a finger listed the other way round brings its drain area to the source end
+    sums = dict.fromkeys(SUMMED, 0.0)
+    for finger_drain, _, values in group["fingers"]:
+        flipped = finger_drain != drain
+        for name in SUMMED:
+            target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(name, name) if flipped else name
+            sums[target] += values.get(name, 0.0)
+    group["sums"] = sums
+
+
+def device_names(groups):
+    """XM_drain_gate_source, with _1, _2 and so on where devices share those nets."""
+    bases = {}
+    for key, group in groups.items():
+        nets = (group["drain"], key[2], group["source"])
+        bases.setdefault("XM_" + "_".join(UNSAFE.sub("_", net) for net in nets), []).append(key)
+    names = {}
+    for base, keys in bases.items():
+        if len(keys) == 1:
+            names[keys[0]] = base
+            continue
+        ordered = sorted(keys, key=lambda key: (key[0], key[3], key[4], groups[key]["sums"]["w"]))
+        for number, key in enumerate(ordered, 1):
+            names[key] = f"{base}_{number}"
+    if len(set(names.values())) != len(names):
+        raise MergeError("two merged devices got the same name")
+    return names
 
 
 def main(argv):
