@@ -33,38 +33,69 @@ xload_disc ib_disc ib_disc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 .control
 define max_of(a, b) (a + b + abs(a - b))/2
 
-* The source current is read at the drain of the rail's cascode, so this probe must follow
-* that device's name and model.
-save v(vq) v(det_in) v(xpair.replica_in) i(vrail_supply) i(vload) i(vbias_rail) @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id]
+define worse(rise, fall) (rise*(abs(rise) ge abs(fall)) + fall*(abs(rise) lt abs(fall)))
+
+* The input devices are probed by the names that the finger merge gives them from their nets.
+save v(vq) v(vdda) v(det_in) v(xpair.replica_in) i(vrail_supply) i(vload) i(vbias_rail)
+save @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xgate_sink.msky130_fd_pr__nfet_01v8[id]
+save @m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id]
+save @m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xpair.xm_xmain_fold_det_in_vq.msky130_fd_pr__pfet_01v8[id] @m.xpair.xm_xreplica_fold_replica_in_vq.msky130_fd_pr__pfet_01v8[id]
 
 * idle levels at the corner's supply
 op
+let supply_v = v(vdda)
 let vq_v = v(vq)
 let main_input_v = v(det_in)
 let replica_input_v = v(xpair.replica_in)
 let load_ua = i(vload)*1e6
 let rail_overhead_ua = (i(vrail_supply) - i(vload))*1e6
 print vq_v main_input_v replica_input_v load_ua rail_overhead_ua
+set supply = $&supply_v
+set operating_ua = $&load_ua
 
-* dc change of the source current and of the csa pair's draw between the step levels
+* the csa pair's draw on vq in reset and in operation
+alter vcsa_rst dc = $supply
+op
+let load_reset_ua = i(vload)*1e6
+let load_reset_change_ua = load_reset_ua - $operating_ua
+print load_reset_ua load_reset_change_ua
+alter vcsa_rst dc = 0
+
+* every current into and out of vq between the step levels
 dc vdda 1.7 1.9 0.01
-let source = @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id]
-let load = i(vload)
-meas dc source_low find source at=1.71
-meas dc source_rise find source at=1.81
-meas dc source_fall find source at=1.79
-meas dc source_high find source at=1.89
-meas dc load_low find load at=1.71
-meas dc load_rise find load at=1.81
-meas dc load_fall find load at=1.79
-meas dc load_high find load at=1.89
-meas dc bias_low find i(vbias_rail) at=1.71
-meas dc bias_rise find i(vbias_rail) at=1.81
-let bias_change_ppm = (bias_rise - bias_low)/bias_low*1e6
-let source_change_ua = max_of(abs(source_rise - source_low), abs(source_high - source_fall))*1e6
-let load_change_ua = max_of(abs(load_rise - load_low), abs(load_high - load_fall))*1e6
+let source = abs(@m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8_lvt[id])
+let gate_sink = abs(@m.xrail.xgate_sink.msky130_fd_pr__nfet_01v8[id])
+let shunt = abs(@m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id])
+let clamp = abs(@m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id])
+let top = abs(@m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = abs(@m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id])
+let ztc_src = abs(@m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail = abs(@m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id])
+let main_input = abs(@m.xpair.xm_xmain_fold_det_in_vq.msky130_fd_pr__pfet_01v8[id])
+let replica_input = abs(@m.xpair.xm_xreplica_fold_replica_in_vq.msky130_fd_pr__pfet_01v8[id])
+let pair = i(vload)
+let bias = i(vbias_rail)
+
+* The sum leaves out the shunt, which is the loop's answer to it.
+let into_vq = source - pair - clamp - top - replica - ztc_src - tail
+foreach name source gate_sink shunt clamp top replica ztc_src tail main_input replica_input pair bias into_vq
+  meas dc {$name}_here find $name at=$supply
+  meas dc {$name}_low find $name at=1.71
+  meas dc {$name}_rise find $name at=1.81
+  meas dc {$name}_fall find $name at=1.79
+  meas dc {$name}_high find $name at=1.89
+  let {$name}_ua = {$name}_here*1e6
+  let {$name}_change_ua = worse({$name}_rise - {$name}_low, {$name}_high - {$name}_fall)*1e6
+  print {$name}_ua {$name}_change_ua
+end
+let source_change_ua = abs(source_change_ua)
+let load_change_ua = abs(pair_change_ua)
 let source_resistance_kohm = 0.1/abs(source_rise - source_low)/1e3
+let bias_change_ppm = (bias_rise - bias_low)/bias_low*1e6
 print source_change_ua load_change_ua source_resistance_kohm bias_change_ppm
+set into_change = $&into_vq_change_ua
 
 * 1.71 V rising to 1.81 V, then 1.89 V falling to 1.79 V
 set rejections = ( )
@@ -115,6 +146,7 @@ compose charge_list values $charges
 let rejection_db = vecmin(rejection_list)
 let rejection_min_db = vecmin(worst_list)
 let step_charge_fc = vecmax(charge_list)
-print rejection_db rejection_min_db step_charge_fc
+let into_vq_change_ua = $into_change
+print rejection_db rejection_min_db step_charge_fc into_vq_change_ua
 .endc
 .end

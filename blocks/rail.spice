@@ -9,13 +9,13 @@ xcascode_bypass vss ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 p
 cwire_ib ib vss 20f ; wire estimate
 
 * gate diode of the source
-* The gate node follows vdd, and every femtofarad from it to a vss-referred node passes ten times its charge into vq on a supply step, so its sink is cascoded and small.
-xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=29 pd=206 ps=206 ; 127 uA, low threshold leaves the cascoded sink about 1 V
-xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low threshold leaves the sink 0.3 V, about 10 fF to vss
-xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=101.7 l=2 nf=10 ad=14.7 as=14.7 pd=105 ps=105 ; 127 uA, enough source current for the shunt at ss, -20 C and 1.71 V; long for output resistance
+* The gate node follows vdd, and every femtofarad from it to a vss-referred node passes 12.5 times its charge into vq on a supply step, so its sink is cascoded and small.
+xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=16 ad=58 as=58 pd=406 ps=406 ; 95 uA at tt (70 uA at ss, -20 C), same density and length as the source quarters
+xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 10 fF to vss; V_DS 0.69 V against V_DSsat 0.10 V at ss, -20 C
+xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=78 l=2 nf=10 ad=11.3 as=11.3 pd=82 ps=82 ; 9.75 ib, leaves the shunt 51 uA at ss, -20 C and 167 uA at tt; V_DS 0.29 V against 0.10 V at ss, -20 C
 
 * source bias low-pass
-* The source current is 127 times ib, so the bias line noise would reach vq as current noise well above its budget.
+* The source current is about 122 times ib, so the bias line noise would reach vq as current noise well above its budget.
 * Every mirror of ib in the rail takes the filtered copy.
 * The corner sits near 150 kHz, because the rail has no start-up control to bypass a slower filter.
 xfilter0 ib_low ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
@@ -24,17 +24,20 @@ xfilter_cap vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8
 cwire_gate gate vss 3f ; wire estimate, local
 
 * cascode biases
-xcasc_p_diode cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA, leaves the source about 0.2 V at 1.8 V
-xcasc_p_sink_casc cascode_p ib cascode_p_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; its drain follows vdd, so the shared mirror gate is shielded
+* The cascode's gate sits one replica V_SG below a resistor drop from vdd, so the source keeps that drop as its V_SD.
+* The replica's source is off vdd as the cascode's is, so their body effect matches.
+xcasc_p_drop vdd cascode_p_top vss sky130_fd_pr__res_high_po w=0.35 l=28 ; 28 kohm, 0.27 V at tt and 0.21 V at ss, -20 C for the source
+xcasc_p_diode cascode_p cascode_p cascode_p_top vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 10 uA, the cascode's density
+xcasc_p_sink_casc cascode_p ib cascode_p_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; its drain follows vdd, so the shared mirror gate is shielded; cascode_p 0.71 V at ss, -20 C
 xcasc_p_sink cascode_p_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
 xcasc_p_bypass vdd cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF to vdd against the cascode's gate-drain capacitance
 
 * source
-xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; 1.27 mA in four quarters, 13 times the diode, weak inversion for a low drop
-xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; second quarter of the source
-xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; third quarter of the source
-xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=650 l=1 nf=26 ad=94 as=94 pd=677 ps=677 ; fourth quarter of the source
-xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=29 pd=206 ps=206 ; cascode for the whole 1.27 mA
+xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; 1.19 mA in four quarters at tt; V_SD 0.27 V against V_DSsat 0.14 V, gm 3.5 mS, gds 82 uS each
+xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; second quarter; at ss, -20 C V_SD 0.21 V against V_DSsat 0.11 V, gds 88 uS
+xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; third quarter; at ss, 85 C V_SD 0.30 V against V_DSsat 0.16 V
+xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; fourth quarter; at ff, -20 C V_SD 0.25 V against V_DSsat 0.14 V, gds 106 uS
+xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=32 ad=116 as=116 pd=808 ps=808 ; V_SD 0.40 V against 0.21 V at tt, 0.28 against 0.16 V at ss, -20 C; gm 10 mS, gds 0.29 mS
 
 * reference
 * vq is held one replica V_SG above a fraction of a zero-temperature-coefficient nfet V_GS, so the csa inputs sit near 0.2 V at every corner.
@@ -61,19 +64,19 @@ xdivider_bottom4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.9 ; 3 of
 * shunt loop
 * The error amplifier drives the shunt gate directly, and the series RC on that node puts a zero below the crossover set by the 50 pF on vq.
 xtail tail top vq vq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 uA
-xpair_sense drop sense tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, half the tail at balance
-xpair_target shunt_gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xpair_sense
-xdrop drop drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load of the pair
-xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xdrop
+xpair_sense drop sense tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 uA, wide so its V_SG leaves it saturated above the load
+xpair_target shunt_gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xpair_sense
+xdrop drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.58 V at tt; a standard-threshold load put the pair in triode and 45 mV of offset on vq
+xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdrop
 xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=24.7 ; 11.6 kohm
 xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 4.5 pF
-xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=42 ps=42 ; 100 uA at balance, several times that at full drive
+xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 167 uA at tt and 51 uA at ss, -20 C, near the load's density so its gate sits at the mirror's
 
 * overshoot clamp
 * During the supply ramp the amplifier slews while the surplus charges vq, so this device takes the excess once vq is about 0.1 V high.
 xclamp vq sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 0.2 uA at balance
 
-* decoupling, eight 6.2 pF nfet gates
+* decoupling, sixteen 6.2 pF nfet gates
 xdecouple0 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one 6.2 pF gate
 xdecouple1 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
 xdecouple2 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
@@ -82,6 +85,14 @@ xdecouple4 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=8
 xdecouple5 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
 xdecouple6 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
 xdecouple7 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple8 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple9 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple10 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple11 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple12 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple13 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple14 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
+xdecouple15 vss vq vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6.2 pF, as xdecouple0
 cwire_vq vq vss 50f ; wire estimate
 
 .ends rail
