@@ -68,8 +68,8 @@ xpair_sense drop sense tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as
 xpair_target shunt_gate target tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xpair_sense
 xdrop drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.58 V at tt; a standard-threshold load put the pair in triode and 45 mV of offset on vq
 xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdrop
-xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=24.7 ; 11.6 kohm
-xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 4.5 pF
+xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=49.4 ; 23.2 kohm; with 11.6 kohm and 4.5 pF a 10 uA step on vq rebounded 45% at ss, -20 C, now 16%
+xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; about 9 pF, output impedance peak 0.47 kohm at tt and 0.85 kohm at ss, -20 C
 xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 167 uA at tt and 51 uA at ss, -20 C, near the load's density so its gate sits at the mirror's
 
 * overshoot clamp
