@@ -12,7 +12,18 @@ cwire_ib ib vss 20f ; wire estimate
 * The gate node follows vdd, and every femtofarad from it to a vss-referred node passes 12.5 times its charge into vq on a supply step, so its sink is cascoded and small.
 xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=16 ad=58 as=58 pd=406 ps=406 ; 95 uA at tt (70 uA at ss, -20 C), same density and length as the source quarters
 xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 10 fF to vss; V_DS 0.69 V against V_DSsat 0.10 V at ss, -20 C
-xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=78 l=2 nf=10 ad=11.3 as=11.3 pd=82 ps=82 ; 9.75 ib, leaves the shunt 51 uA at ss, -20 C and 167 uA at tt; V_DS 0.29 V against 0.10 V at ss, -20 C
+xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=7 ad=8.12 as=8.12 pd=60 ps=60 ; 7 ib
+
+* second gate sink from vq
+* Part of the gate sink is drawn from vq through a resistor, so the source follows the csa pair's corners more closely than ib does and keeps the shunt margin at ss, -20 C.
+* vq is held by the shunt loop, so this current carries no supply step, and it is filtered as ib is.
+xvq_ref0 vq vq_ref_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
+xvq_ref1 vq_ref_half vq_ref vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second half of xvq_ref0
+xvq_ref_diode vq_ref vq_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA
+xvq_filter0 vq_ref vq_ref_mid vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
+xvq_filter1 vq_ref_mid vq_ref_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second half of xvq_filter0
+xvq_filter_cap vss vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
+xgate_sink_vq gate_sink vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=3.63 as=3.63 pd=27.9 ps=27.9 ; 12.5 times xvq_ref_diode
 
 * source bias low-pass
 * The source current is about 122 times ib, so the bias line noise would reach vq as current noise well above its budget.
@@ -23,21 +34,27 @@ xfilter1 ib_half ib_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second ha
 xfilter_cap vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF beside the sink gate
 cwire_gate gate vss 3f ; wire estimate, local
 
-* cascode biases
-* The cascode's gate sits one replica V_SG below a resistor drop from vdd, so the source keeps that drop as its V_SD.
-* The replica's source is off vdd as the cascode's is, so their body effect matches.
+* cascode regulation
+* A common-gate sense device compares the source's drain with a replica one resistor drop below vdd, and its mirrored current pulls the cascode gate against a load from the gate diode.
+* The source's drain is held, so the source no longer sees vq, and every device of the loop is referred to vdd except the cascoded pull-down.
 xcasc_p_drop vdd cascode_p_top vss sky130_fd_pr__res_high_po w=0.35 l=28 ; 28 kohm, 0.27 V at tt and 0.21 V at ss, -20 C for the source
-xcasc_p_diode cascode_p cascode_p cascode_p_top vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 10 uA, the cascode's density
-xcasc_p_sink_casc cascode_p ib cascode_p_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; its drain follows vdd, so the shared mirror gate is shielded; cascode_p 0.71 V at ss, -20 C
+xcasc_p_diode cascode_p cascode_p cascode_p_top vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=4 nf=4 ad=16.2 as=16.2 pd=116 ps=116 ; 10 uA, replica of xboost_sense
+xcasc_p_sink_casc cascode_p ib cascode_p_sink vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; its drain follows vdd, so the shared mirror gate is shielded
 xcasc_p_sink cascode_p_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
-xcasc_p_bypass vdd cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF to vdd against the cascode's gate-drain capacitance
+xcasc_p_bypass vdd cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF to vdd
+xboost_sense boost_mirror cascode_p middle vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=4 nf=2 ad=8.12 as=8.12 pd=58.6 ps=58.6 ; 5 uA at the replica's density
+xboost_diode boost_mirror boost_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xboost_pull boost_pull_low boost_mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 ; four times xboost_diode for the loop bandwidth
+xboost_pull_casc boost ib boost_pull_low vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 ; the cascode gate follows vdd, so the pull-down is shielded
+xboost_load boost gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=82 l=2 nf=4 ad=11.9 as=11.9 pd=88 ps=88 ; 20 uA at the gate diode's density
+xboost_bypass vdd boost vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF, so the cascode gate follows a fast step with its source
 
 * source
 xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; 1.19 mA in four quarters at tt; V_SD 0.27 V against V_DSsat 0.14 V, gm 3.5 mS, gds 82 uS each
 xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; second quarter; at ss, -20 C V_SD 0.21 V against V_DSsat 0.11 V, gds 88 uS
 xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; third quarter; at ss, 85 C V_SD 0.30 V against V_DSsat 0.16 V
 xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; fourth quarter; at ff, -20 C V_SD 0.25 V against V_DSsat 0.14 V, gds 106 uS
-xsource_casc vq cascode_p middle vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=32 ad=116 as=116 pd=808 ps=808 ; V_SD 0.40 V against 0.21 V at tt, 0.28 against 0.16 V at ss, -20 C; gm 10 mS, gds 0.29 mS
+xsource_casc vq boost middle vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=32 ad=116 as=116 pd=808 ps=808 ; V_SD 0.40 V against 0.21 V at tt, 0.28 against 0.16 V at ss, -20 C; gm 10 mS, gds 0.29 mS
 
 * reference
 * vq is held one replica V_SG above a fraction of a zero-temperature-coefficient nfet V_GS, so the csa inputs sit near 0.2 V at every corner.
