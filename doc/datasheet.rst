@@ -67,7 +67,7 @@ The analog channel (``blocks/channel.spice``) has the pins below. Logic levels a
    * - ``det_ref``
      - in
      - detector ground
-     - return of the 10 pF dummy; route it beside the strip's ground, not to ``vssa`` on chip
+     - return of the trimmed dummy; route it beside the strip's ground, not to ``vssa`` on chip
    * - ``vcm``
      - in
      - 0.85 V

@@ -44,7 +44,7 @@ Findings of the plan
      - major
      - An event during the detector's reset kept ``trig`` high across re-arm and left its peak on the hold nodes.
      - The controller returns to idle only after two synchronized low cycles of ``trig``.
-     - ``events``: 100 fC, then 10 fC while the detector tracks back, then 10 fC, which must be held right (row ``reset_event``); then 1 pC, after which ``trig`` must end, the controller be idle and both hold nodes be back within 10 mV after 2 µs.
+     - ``chain``: 100 fC, then 10 fC while the detector tracks back, then 10 fC, which must be held right (row ``reset_event``); then 1 pC, after which ``trig`` must end, the controller be idle and both hold nodes be back within 10 mV after 1.5 µs.
    * - R7
      - major
      - A dead channel passes ``false_trigger`` with no firing, and a failed operating point silently became a transient one.
@@ -69,7 +69,7 @@ Findings of the plan
      - major
      - A 2.5 fC event at a 2 fC threshold is above threshold for less time than the synchronizer needs, so the detector went back to tracking.
      - A catch latch set by the raw ``trig`` keeps ``pd_rst`` low until the controller leaves idle.
-     - ``events``: 2.5 fC at a 2 fC threshold through the whole channel and the controller (row ``short_trigger``).
+     - ``chain``: 2.5 fC at a 2 fC threshold through the whole channel and the controller (row ``short_trigger``).
    * - R12
      - blocker
      - Each CSA input needs about 4 pC at power-up, which ``ifb`` delivers in hundreds of microseconds.
@@ -99,7 +99,7 @@ Findings of the plan
      - major
      - The catch latch hid a second pulse, so ``pileup`` never came with the ``valid`` of the event it corrupted.
      - The latch clears when the controller leaves idle, and two flops clocked by ``trig`` itself catch a second raw edge before the hold.
-     - ``events``: 2.5 fC at a 2 fC threshold and 10 fC 75 ns later, before the hold; ``pileup`` must be high at that event's ``valid`` and low at the next event's (row ``pileup``).
+     - ``chain``: 2.5 fC at a 2 fC threshold and 10 fC 90 ns later, before the hold; ``pileup`` must be high at that event's ``valid`` and low at the next event's (row ``pileup``).
    * - R18
      - minor
      - The gm/ID tables had no g_ds, C_gg or noise, and no delay table existed.
@@ -129,7 +129,7 @@ Findings of the plan
      - minor
      - The main input device draws the signal charge from ``vq``.
      - Clamped fold in the main CSA.
-     - ``events`` prints the dip of ``vq`` and the replica's excursion for 1 pC at every corner (row ``overload``).
+     - ``chain`` prints the dip of ``vq`` and the replica's excursion for 1 pC at every corner (row ``overload``).
    * - R25
      - minor
      - The rail's current noise is common to both CSAs and appears through the dummy's error.
@@ -177,7 +177,7 @@ Findings of the first cut
      - blocker
      - After the controller's two start-up phases the CSA outputs are still far from their idle level (0.49 V at tt, 1.02 V at ss_hot, 0.34 V at ss_cold, against about 0.64 V), and from all nodes at zero with a 1 µs ramp they settle at the rail.
      - Partly fixed by F7 and F8. From the operating point the outputs are inside their operating window 0.5 µs after the fast phase; the 5 µs start-up limit is still missed and listed in ``signoff/pending``.
-     - ``startup``; the operating windows of ``chain`` and ``events``.
+     - ``startup``; the operating window of ``chain``.
    * - F7
      - blocker
      - The fold cascode's gate filter was made of triode pfets that conduct only while the diode side is well above threshold, so a gate left low at the end of ``csa_rst`` stayed low and the output went to the 1.8 V rail.
@@ -187,7 +187,7 @@ Findings of the first cut
      - major
      - While ``csa_rst`` is high the outputs sit at the input level (about 0.32 V), where the fold cascode is in triode and the CSA has a gain of a few, so the 20-cycle fast phase mostly charged the 10 pF input and left the outputs 0.15 to 0.4 V from idle, ringing with ``vq``.
      - The fast phase lasts 60 cycles (``FAST`` = 60, 1.5 µs), and the benches with the controller place their first event 0.5 µs after it. The 5 µs start-up limit is still missed.
-     - ``chain`` and ``events``; ``startup``.
+     - ``chain``; ``startup``.
    * - F9
      - major
      - One mismatch sample had no operating point. The discriminator's hysteresis current came from a fixed mirror and was switched by ``trig``, so at the low supplies of source stepping it latched the comparator and left two stable states.
@@ -211,13 +211,13 @@ Findings of the first cut
    * - F13
      - major
      - A 2.5 fC event at a 2 fC threshold that comes 700 ns after a pile-up event kept ``trig`` high for 170 to 192 ns and was not held, at three corners of the whole run, although the controller alone arms and holds it.
-     - Open. The cause was found in a run of the ``events`` deck at tt with its waveforms written out: 600 ns after the 2.5 fC and 10 fC pile-up, ``outp − outn`` still sits about 5 mV below its idle level, because the CSA's slow feedback discharge is not cancelled by a pole-zero network in the shaper. A 2.5 fC event (24.8 mV) then reaches only about 19.8 mV, right at the 2 fC threshold, so ``trig`` either stays over it for 170 ns or does not fire at all. A pole-zero cancellation in the shaper's first stage is the fix that it needs. The deck prints whether ``trig`` fired and the baseline for this case, and the pile-up row reads ``pileup`` from a clean 10 fC event after it.
-     - ``events`` (``after_pileup_held``, ``next_fired``, ``next_trig_ns``, ``next_base_mv``).
+     - Open. The cause was found in a run of the controller deck at tt with its waveforms written out: 600 ns after the 2.5 fC and 10 fC pile-up, ``outp − outn`` still sits about 5 mV below its idle level, because the CSA's slow feedback discharge is not cancelled by a pole-zero network in the shaper. A 2.5 fC event (24.8 mV) then reaches only about 19.8 mV, right at the 2 fC threshold, so ``trig`` either stays over it for 170 ns or does not fire at all. A pole-zero cancellation in the shaper's first stage is the fix that it needs. The deck prints whether ``trig`` fired and the baseline for this case, and the pile-up row reads ``pileup`` from a clean 10 fC event after it.
+     - ``chain`` (``after_pileup_held``, ``next_fired``, ``next_trig_ns``, ``next_base_mv``).
    * - F14
      - major
      - At the slow corners the peak detector holds a 2 fC peak several millivolts off (5.7 mV high at ss_hot, 11.7 mV low at ss_cold), because its small-signal dead band and the drivers' creep after the peak no longer cancel.
      - Open; listed in ``signoff/pending`` under the function, short-trigger and event-during-reset rows.
-     - ``chain``, ``events``.
+     - ``chain``.
 
    * - F15
      - major

@@ -63,6 +63,27 @@ Stranded cascode gate
 Fast phase at the input level
    While ``csa_rst`` is high each output sits at its input level, about 0.32 V, where the fold cascode is in triode and the CSA has a gain of a few. When ``fb_fast`` starts, most of the Krummenacher current therefore charges the 10 pF input instead of Cf, and the outputs first creep up at 0.4 V/µs and then overshoot and ring with ``vq``, whose level follows the charge that the outputs draw. With 20 fast cycles the outputs were left at 0.49 V at tt and 1.05 V at ss_hot. The fast phase now lasts 60 cycles (1.5 µs), which leaves them within about 60 mV of their idle level at tt and ss_hot at its end, and the benches with the controller place their first event 0.5 µs after it. The slow feedback then needs several more microseconds to come within 1 mV, which is why the start-up row is still missed.
 
+Supply step
+-----------
+
+Input level and headroom
+   With the inputs at 0.3 V the rail's source had only 0.3 V at tt, and its four quarters ran in triode (V_SD 0.131 V against V_DSsat 0.150 V), so it gave about 10 kΩ instead of the 0.5 MΩ that the disturbance needs. The rail's reference now taps 3 of its 13 divider units, which puts the inputs at 0.207 V and ``vq`` at 1.148 V at tt (``rail`` bench). Every operating window of the benches moved with it (``vq`` 0.95 to 1.45 V, inputs 0.12 to 0.3 V).
+
+Reset switch across Cf
+   At out = in = 0.2 V the load's current pulled the fold node below the fold sink's V_DSsat, so each CSA drew tens of µA less from ``vq`` in reset than in operation (66 to 150 µA for the pair over the corners, ``rail`` bench on the rail's first cut). The switch across Cf is gone. While ``csa_rst`` is high, ``xreset_out`` holds each output at the feedback's reference ``vref`` and ``xreset_in`` holds each input at ``idle``, the level of a small copy of the input stage whose source is on ``vq``. At tt the pair's draw then changes by 0.8 µA between reset and operation (``block_csa_pair``).
+
+CSA bias on vdda
+   The CSA bias's turn-around mirrors had their drains one V_SG below vdda, so each fold sink moved 7.6 µA and each input current 6.6 µA per 100 mV (``rail`` bench). The ``ib`` input, the turn-around and the feeds are now cascoded, each cascode gate one resistor drop above its diode, and the turn-around pfets are pfet_01v8_lvt, because a standard pfet's 1.29 V of V_SG starved the nfet cascode below it (28 µA per 100 mV with standard pfets). Each input current now moves about 0.5 µA per 100 mV, from the load's bias leg and the unit bias current.
+
+Core bench without the rail
+   ``core_step`` fed ``vq`` from a behavioural source referred to ground and the bias lines from ideal sources, so it never saw the path that fails the channel and read 0.03 to 0.38 fC. It now holds the schematic ``rail`` and ``bias`` on the stepped supply. On the first run, before any other change, it read 0.42 fC at tt with ``vq`` moving 5.3 mV.
+
+Controller decks and d_cosim
+   The dummy code include ends with ``alterparam`` and ``reset``, which d_cosim cannot survive, so the controller deck does not include it. ``goplex/chain.py`` reads the code from the deck's own trim search and writes it into the deck's ``dummy_code`` parameter, as it does for the peaking code.
+
+One controller deck
+   The three controller decks each simulated the 2.6 µs before their first event, 7.8 µs of the 17.5 µs that they simulated at each corner. They are one deck now. Its first use put the reset test's 10 fC event 390 ns after the chain's 100 fC event, which gave that event two holds and a failed return, so the reset test has a 100 fC event of its own. At tt the deck held every row and took 953 s of CPU time for 10.35 µs of simulated time, under a loaded machine.
+
 Shaper
 ------
 
@@ -137,7 +158,7 @@ Catch latch after power-on
    With ``rst_n`` low from time zero, the catch latch and the two pile-up flops never saw an edge on their clears, so ``pd_rst`` was unknown after reset until the first ``trig``. d_cosim gives ``rst_n`` an edge at time zero, so the channel benches never showed it, and the reset test of the controller's testbench found it. Each clear now holds a state term that is redundant in logic and falls at the first clock edge in reset.
 
 Event after a pile-up
-   A 2.5 fC event 700 ns after a pile-up of 2.5 and 10 fC rides on a 5 mV undershoot of ``outp − outn`` (``next_base_mv`` of ``events_pileup`` at tt), so it reaches only the 2 fC threshold. In one run ``trig`` stayed over it for 170 ns, in a run of the same deck with a shorter transient it did not fire at all, and the pile-up row, which read ``pileup`` from that event's ``valid``, had no value. The row now reads it from a clean 10 fC event after it, and the marginal event is printed. The undershoot needs a pole-zero cancellation in the shaper, which is not built.
+   A 2.5 fC event 700 ns after a pile-up of 2.5 and 10 fC rides on a 5 mV undershoot of ``outp − outn`` (``next_base_mv`` of the controller deck at tt, then ``events_pileup``), so it reaches only the 2 fC threshold. In one run ``trig`` stayed over it for 170 ns, in a run of the same deck with a shorter transient it did not fire at all, and the pile-up row, which read ``pileup`` from that event's ``valid``, had no value. The row now reads it from a clean 10 fC event after it, and the marginal event is printed. The undershoot needs a pole-zero cancellation in the shaper, which is not built.
 
 Plain CR-RC² in the model
    A model with the CR-RC² transfer alone missed the channel's peak per fC by about 20%. The model's shaper carries a double pole for the bandwidth of the CSA and of the shaper's amplifiers, and the Krummenacher discharge of Cf, both fitted to the whole chain from the strip current.

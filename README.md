@@ -1,12 +1,12 @@
 # goplex-csa
 
-goplex-csa is a one-channel charge readout IP for a GEM beam monitor in SKY130. A pseudo-differential charge-sensitive amplifier (main and replica, the replica's input loaded by a 10 pF on-chip MIM dummy) feeds a fully differential CR-RC² shaper with a 2-bit peaking trim, a differential peak detector and a continuous-time discriminator, biased by a beta multiplier. Both CSA input devices take their source current from a quiet rail (`vq`). A SystemVerilog controller on the 40 MHz readout clock sequences the peak detector while the clock and the chip's logic keep running.
+goplex-csa is a one-channel charge readout IP for a GEM beam monitor in SKY130. A pseudo-differential charge-sensitive amplifier (main and replica, the replica's input loaded by an on-chip MIM dummy trimmed to the 10 pF detector) feeds a fully differential CR-RC² shaper with a 2-bit peaking trim, a differential peak detector and a continuous-time discriminator, biased by a beta multiplier. Both CSA input devices take their source current from a quiet rail (`vq`). A SystemVerilog controller on the 40 MHz readout clock sequences the peak detector while the clock and the chip's logic keep running.
 
 ```
  det_in --[Rs]--> main CSA ----sig--> +--------+ outp  +--------+ hold_p
   Cdet 10 pF        |                 | CR-RC² |-----> |  peak  |------->
  det_ref -------> replica CSA --ref-> | shaper |-----> |detector|------->
- (10 pF dummy)      |                 +--------+ outn  +--------+ hold_n
+ (trimmed dummy)    |                 +--------+ outn  +--------+ hold_n
               rail (vq)                   |  trim[1:0]      ^ pd_hold, pd_rst
                                 vth, vcm > disc --trig--> readout_ctrl (clk, rst_n)
               bias: beta multiplier, ib_*, ifb, ifb_fast
@@ -84,7 +84,7 @@ The core's sign-off took 3.2 CPU minutes, and the channel's planted faults 64 s 
 
 The whole channel is on transistors: `bias`, `rail`, `csa_pair` (with `csa`, `csa_bias` and `csa_dummy`), `shaper` (with `shaper_ota`, `shaper_bias`, `shaper_cr` and `shaper_rc`), `pdet` and `disc`, wired in `blocks/channel.spice`. The CSA pair is drawn (`layout/csa_pair.py`, described in `doc/layout.rst`) and passes DRC and LVS in `signoff/core.toml`, and every channel bench simulates its extracted netlist with capacitance, while the other blocks stay schematics with estimated wire loads. Every block has a bench of its own (`benches/block_*.sp`), and every transistor row of the specification has its bench.
 
-The controller (`rtl/readout_ctrl.sv`) runs in the `chain`, `events` and `events_pileup` benches through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Its self-checking cocotb testbench and power-on reset test (`tb/`, described in `tb/README.rst`) are the bench `logic`, and it goes through the stock OpenROAD flow on sky130hd (`flow/`, described in `flow/README.rst`) as the bench `flow`. The model of gain errors and noise (`goplex/model.py`, described in `doc/model.rst`) is fitted at each corner by the bench `model` and gives the long spectra and the fine linearity record.
+The controller (`rtl/readout_ctrl.sv`) runs in the `chain` bench through d_cosim under Icarus, behind sky130_fd_sc_hd buffers. Its self-checking cocotb testbench and power-on reset test (`tb/`, described in `tb/README.rst`) are the bench `logic`, and it goes through the stock OpenROAD flow on sky130hd (`flow/`, described in `flow/README.rst`) as the bench `flow`. The model of gain errors and noise (`goplex/model.py`, described in `doc/model.rst`) is fitted at each corner by the bench `model` and gives the long spectra and the fine linearity record.
 
 Four faults are planted as `[[fault]]` entries, each a patch under `tests/faults/` that signoff applies to a copy: the bias start-up device removed, the shaper's first-stage feedback capacitors drawn at twice their area (caught by the model's gain row), and `pd_rst` released at the synchronized trigger (caught by `logic`) in `signoff/channel.toml`, and one dummy row left out of the drawn array in `signoff/core.toml`.
 
@@ -123,18 +123,16 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 | `enc` | trim search, peak per fC from a 10 fC transient, `.noise` of `outp − outn`; `goplex.enc` integrates it |
 | `peaking` | trim search; the chosen code and the margin to both limits |
 | `linearity` | trim search, 2 to 100 fC through the channel with the detector driven as the controller drives it |
-| `supply_step` | rejection of vdda at 20 MHz at `vq` and at each CSA input, then the rising and falling 100 mV steps with the detector armed |
-| `aggressor` | 100 clock cycles at a 2 fC threshold with 16 clkinv_16 toggling on the shared package ground, and a 10 fC reference event that must fire |
+| `supply_step` | rejection of vdda at 20 MHz at `vq` and at each CSA input, then the rising and falling 100 mV steps with the detector armed, at the chosen dummy code and, at the four corners, at the codes on either side |
+| `aggressor` | 100 clock cycles at a 2 fC threshold, set from the gain of its own trim search, with 16 clkinv_16 toggling on the shared package ground, and a 10 fC reference event that must fire |
 | `threshold` | trip point of the discriminator at the shaper's baseline from a slow ramp of `vth`, in fC |
 | `power` | idle current of vdda from a transient |
-| `chain` | the channel's own trim search, then 2, 10, 50 and 100 fC at a 1 fC threshold with the controller |
-| `events` | with the controller: 2.5 fC at a 2 fC threshold, then at 1 fC 100 fC with 10 fC during the detector's reset and the next 10 fC, then 1 pC |
-| `events_pileup` | with the controller: a second pulse before the hold (pile-up), 2.5 fC after it, and a clean 10 fC event |
+| `chain` | the channel's own trim search, then with the controller after one start-up: 2.5 fC at a 2 fC threshold, a second pulse before the hold (pile-up), 2.5 fC after it and a clean 10 fC event, then at 1 fC the events of 2, 10, 50 and 100 fC, 100 fC again with 10 fC during the detector's reset and the next 10 fC, and 1 pC |
 | `model` | the channel's block runs that fit the model (`benches/model_blocks.sp`), `.noise` of the same netlist, and the model's ENC, gain and peaking time beside the transistors' |
 | `logic` | the controller's cocotb testbench and reset test (`tb/run_logic.py`) |
 | `flow` | the controller through the OpenROAD flow at slow and fast with a 5% derate (`flow/run`) |
-| `rail` | the quiet rail with the bias block and the CSA pair: `vq`'s level, the charge that a 100 mV vdda step puts on each input through `vq`, the source current's dc change and the rejection at 20 MHz |
+| `rail` | the quiet rail with the bias block and the CSA pair: `vq`'s level, the charge that a 100 mV vdda step puts on each input through `vq`, every current into `vq` with its change per 100 mV and their sum, the pair's draw in reset and in operation, and the rejection at 20 MHz |
 | `block_bias` | the bias block alone from a 1 µs supply ramp; its CSA current is the bias start-up row |
 | `loop_csa`, `loop_shaper`, `loop_pd` | loop gain by Tian's method, each loop broken at a pin of the block's own parts |
 | `startup` | 1 µs and 100 µs supply ramps from all nodes at zero, with the CSA start-up phases |
-| `core_step` | the drawn CSA pair alone, extracted, with `vq` from its own source: the 100 mV supply steps (configuration `signoff/core.toml`) |
+| `core_step` | the drawn CSA pair alone, extracted, with the schematic rail and bias block on the stepped supply: the 100 mV supply steps (configuration `signoff/core.toml`) |
