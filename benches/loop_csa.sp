@@ -12,6 +12,8 @@ csa loop gain with 10 pF at the input, Tian's method
 .include blocks/csa.spice
 .include blocks/csa_bias.spice
 .include blocks/csa_dummy.spice
+.include benches/include/dummy_code.sp
+.include benches/include/dummy_trim.sp
 .param threshold_fc = 2
 vdda_source vdda_board 0 {vdd}
 vddd_source vddd_board 0 {vddd}
@@ -25,7 +27,7 @@ xrail vq ib_rail vdda vssa rail
 xcsa_bias ib_csa ifb ifb_fast ib_main ib_replica vdda vssa csa_bias
 xmain det_in sig fb vq csa_rst fb_fast ib_main ifb ifb_fast vdda vssa csa
 xreplica replica_in ref ref vq csa_rst fb_fast ib_replica ifb ifb_fast vdda vssa csa
-xdummy replica_in det_ref csa_dummy
+xdummy replica_in det_ref dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 vssa csa_dummy
 cwire_det det_in vssa 50f
 cwire_replica replica_in vssa 50f
 xshaper sig ref outp outn vcm trim0 trim1 ib_sh vdda vssa shaper
