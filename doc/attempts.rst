@@ -12,6 +12,8 @@ ENC
 
 In the whole sign-off run the figures are 1170 e at tt and 1557 to 1778 e at the other corners. What remains is the rail's own gate and cascode sinks, its shunt amplifier and the CSA's fold sink. A slower rail filter needs a start-up bypass, and the rail has no control pin for one.
 
+4. The dummy trimmed to the detector, which removes most of the rail's noise through the dummy's error at the cap corners, with the rail's regulated source and the CSA's cascoded bias: 1202 e at tt, 1364 e at ss_hot, 1012 e at ff_cold and 1132 e at ss_cold (``signoff sim signoff/channel.toml enc --corner C``). The row is met at every corner there.
+
 Nonlinearity
 ------------
 
@@ -28,7 +30,23 @@ Disturbance and its mismatch run
 3. The rail's nfet cascodes referred to vss through a resistor drop on ``ib`` and the shared mirror gate shielded by a cascode (kept): on the rail's own bench at tt the step charge fell from 83 to 60 fC and the source's change from 29.6 to 25.3 µA. ``supply_step`` at tt went from 0.53 to 0.48 fC and at ff_cold from 5.8 to 4.8 fC.
 4. The bias block cascoded throughout on low-threshold pfet mirrors (kept): the outputs' supply sensitivity fell from 1.1 to 1.6% to 0.04 to 0.06% per 100 mV, and the rail's source change at tt from 29.4 to 11.8 µA, but the step charge only from 59.7 to 51.4 fC and ``supply_step`` at ff_cold from 5.4 to 5.3 fC. What remains is the rail source's own 8.5 kΩ and the CSA pair's own draw, which changes 13 µA per 100 mV.
 
-The row needs a source whose admittance stays under about 30 µS at 20 MHz with 0.3 V across it at ss, −20 °C and 1.71 V, which none of these reached. The rail's own row (``rail_step_charge``, 2 fC from the plan's 0.2 mV budget) is missed for the same reason, at 50 to 65 fC.
+5. The inputs moved from 0.3 to 0.2 V, so that the rail's source has at least 0.45 V at 1.71 V (kept): with the rail unchanged, the rail's own bench at tt read a source change of 9.1 µA per 100 mV (10.9 kΩ) and a step charge of 53 fC, and the CSA pair's draw still moved 13.2 µA per 100 mV.
+6. The dummy trimmed to the detector with a code from a 10 pF MIM array of the bench (kept): on the old rail ``supply_step`` read 0.44 fC at tt (code 15), 0.71 fC at ff_cold (code 20, where the untrimmed dummy gave 4.04 fC), 0.53 fC at ss_hot and 0.30 fC at ss_cold (code 10), with ``vq`` still moving about 5.5 mV.
+7. The CSA bias cascoded (kept): the pair's draw change fell from 13.2 to 1.1 µA per 100 mV at tt, and each input current's from 6.6 to 0.53 µA.
+8. The rail's source saturated behind a regulated cascode (kept, see the rail's step charge below): ``supply_step`` read 0.23 fC at tt, 0.28 fC at ss_hot, 0.19 fC at ff_cold and 0.28 fC at ss_cold, at the chosen codes, and 0.19 to 0.29 fC over the 20 mismatch samples at tt, each keeping code 15 (``signoff sim signoff/channel.toml supply_step --corner C`` and ``--samples 20``). Both rows are met there.
+
+The first four attempts needed a source whose admittance stays under about 30 µS at 20 MHz with 0.3 V across it at ss, −20 °C and 1.71 V, which none of them reached. The headroom of attempt 5 let the source saturate, and the trim took away the corners' dummy error, which no rail alone could.
+
+Rail step charge
+----------------
+
+The rail's own row asks that a 100 mV, 1 ns vdda step move ``vq`` by at most 0.2 mV (2 fC on each 10 pF input). Each figure below is the rail bench's worst of the two steps (``signoff sim signoff/channel.toml rail --corner C``).
+
+1. The rail of the first cut at the new input level: 53 fC at tt, with the source in triode, 10.9 kΩ, and the worst vdda rejection below 20 MHz at 21.8 dB.
+2. The source as four pfet_01v8_lvt quarters at L = 2 µm behind a pfet_01v8_lvt cascode of L = 1 µm, biased so that the source keeps about 0.27 V (V_DSsat 0.14 V) at tt and 0.21 V (0.11 V) at ss, −20 °C; the gate diode at 9.75 times ``ib``; 99 pF on ``vq``; the shunt loop damped: 8.5 fC at tt and ss_hot, 10.2 fC at ff_cold and 11.9 fC at ss_cold, with 30 to 67 kΩ from the source. A longer cascode (L = 2 µm) or source (L = 4 µm) gave only 64 to 126 kΩ in the operating point.
+3. The cascode regulated by a common-gate booster referred to vdd, with part of the gate sink drawn from ``vq`` for the shunt margin at ss, −20 °C (kept): 4.73 fC at tt, 6.52 fC at ss_hot, 6.26 fC at ff_cold and 4.97 fC at ss_cold, with 154 to 443 kΩ from the source and 0.23 to 0.65 µA of source change per 100 mV, part of it from ``ib`` itself, which moves about 500 ppm per 100 mV. Six variants were tried on the way (a booster mirror of 1, 4 and 8, the source at L = 4 µm, cascodes of 480/1, 1600/1 and 1600/2, a four times wider sense device, and 198 pF on ``vq``), from 4.73 to 12.0 fC at tt; none did better than the kept form by more than 0.25 fC.
+
+A run with one path at a time made ideal, at tt, put the largest share (about 7 fC) in the source's drain, which lags vdda by 4 to 6 mV at the 1 ns edge through the booster's finite speed, then the gate diode (1.5 to 2 fC) and ``ib``'s own change (0.3 to 1 fC), while the CSA pair's draw change cancelled about 4 fC before the pair's bias was cascoded.
 
 Threshold spread
 ----------------
