@@ -13,12 +13,6 @@ import sys
 import tomllib
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TRIM_LINE = re.compile(r"^\.param trim_code = \d+\s*$", re.MULTILINE)
-TRIM_FIGURE = re.compile(r"^trim_code = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-GAIN_LINE = re.compile(r"^\.param gain_mv_fc = [-+0-9.eE]+\s*$", re.MULTILINE)
-GAIN_FIGURE = re.compile(r"^shaper_gain_mv_fc = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-DUMMY_LINE = re.compile(r"^\.param dummy_code = \d+\s*$", re.MULTILINE)
-DUMMY_FIGURE = re.compile(r"^dummy_code = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class ChainError(RuntimeError):
@@ -90,52 +84,51 @@ def simulate(deck, name, folder):
     return output
 
 
-def chosen_code(output):
-    found = TRIM_FIGURE.findall(output)
+def last_figure(output, name):
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
     if not found:
-        raise ChainError("the search printed no trim_code")
-    code = float(found[-1])
+        raise ChainError(f"the search printed no {name}")
+    return float(found[-1]), found[-1]
+
+
+def with_parameter(body, name, text):
+    line = re.compile(rf"^\.param {name} = [-+0-9.eE]+\s*$", re.MULTILINE)
+    if len(line.findall(body)) != 1:
+        raise ChainError(f"the chain deck needs exactly one '.param {name} = N' line")
+    return line.sub(f".param {name} = {text}", body)
+
+
+def chosen_code(output):
+    code, text = last_figure(output, "trim_code")
     if code not in (0.0, 1.0, 2.0, 3.0):
-        raise ChainError(f"trim_code {found[-1]} is not a code")
+        raise ChainError(f"trim_code {text} is not a code")
     return int(code)
 
 
 def with_code(body, code):
-    if len(TRIM_LINE.findall(body)) != 1:
-        raise ChainError("the chain deck needs exactly one '.param trim_code = N' line")
-    return TRIM_LINE.sub(f".param trim_code = {code}", body)
+    return with_parameter(body, "trim_code", str(code))
 
 
 def dummy_code(output):
-    found = DUMMY_FIGURE.findall(output)
-    if not found:
-        raise ChainError("the search printed no dummy_code")
-    code = float(found[-1])
+    code, text = last_figure(output, "dummy_code")
     if code != int(code) or not 0 <= code <= 31:
-        raise ChainError(f"dummy_code {found[-1]} is not a code")
+        raise ChainError(f"dummy_code {text} is not a code")
     return int(code)
 
 
 def with_dummy_code(body, code):
-    if len(DUMMY_LINE.findall(body)) != 1:
-        raise ChainError("the chain deck needs exactly one '.param dummy_code = N' line")
-    return DUMMY_LINE.sub(f".param dummy_code = {code}", body)
+    return with_parameter(body, "dummy_code", str(code))
 
 
 def measured_gain(output):
-    found = GAIN_FIGURE.findall(output)
-    if not found:
-        raise ChainError("the search printed no shaper_gain_mv_fc")
-    gain = float(found[-1])
+    gain, text = last_figure(output, "shaper_gain_mv_fc")
     if not 1 <= gain <= 30:
-        raise ChainError(f"shaper_gain_mv_fc {found[-1]} is outside 1 to 30 mV/fC")
+        raise ChainError(f"shaper_gain_mv_fc {text} is outside 1 to 30 mV/fC")
     return gain
 
 
 def with_gain(body, gain):
-    if len(GAIN_LINE.findall(body)) != 1:
-        raise ChainError("the chain deck needs exactly one '.param gain_mv_fc = N' line")
-    return GAIN_LINE.sub(f".param gain_mv_fc = {gain:.6g}", body)
+    return with_parameter(body, "gain_mv_fc", f"{gain:.6g}")
 
 
 def main(argv=None):
