@@ -89,15 +89,6 @@ xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=49.4 ; 23.2 kohm
 xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; about 9 pF, output impedance peak 0.47 kohm at tt and 0.85 kohm at ss, -20 C
 xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 144 uA at tt, 125 uA at ss, -20 C and 88 uA at ss, 85 C, near the load's density so its gate sits at the mirror's
 
-* start-up helper
-* The source's 80 pF gate and the 2 us bias filter kept vq at zero for about 1.5 us after a 1 us ramp at ff, -20 C, and the csa pair released on a late vq stayed at a wrong level.
-* Below its knee the csa pair's draw rises steeply with vq while the vq-derived gate sink lowers the source current, so with the shunt off the surplus into vq fell to 22 uA at ss, -20 C.
-* A 25th copy of the shunt holds startup low whenever the shunt carries more than about 20 uA. While the shunt is starved, startup follows vdd, bypasses the bias filter and adds gate sink.
-xstartup_load startup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on from the first moments of the ramp
-xstartup_sense startup shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a 25th of xshunt
-xstartup gate_sink startup vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; extra gate sink while the shunt is starved
-xstartup_bypass ib_low startup ib_quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts the bias filter while the shunt is starved
-
 * overshoot clamp
 * During the supply ramp the amplifier slews while the surplus charges vq, so this device takes the excess once vq is about 0.1 V high.
 xclamp vq sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 0.2 uA at balance
