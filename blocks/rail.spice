@@ -12,7 +12,7 @@ cwire_ib ib vss 20f ; wire estimate
 * The gate node follows vdd, and every femtofarad from it to a vss-referred node passes 12.5 times its charge into vq on a supply step, so its sink is cascoded and small.
 xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=16 ad=58 as=58 pd=406 ps=406 ; 94 uA at tt (77 uA at ss, -20 C), same density and length as the source quarters
 xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 10 fF to vss; V_DS 0.69 V against V_DSsat 0.10 V at ss, -20 C
-xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=58 l=2 nf=7 ad=8.41 as=8.41 pd=62 ps=62 ; 7.25 ib, 71 uA at tt and 52 uA at ss, -20 C; V_DS 0.28 V against V_DSsat 0.10 V there
+xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=7 ad=8.7 as=8.7 pd=64 ps=64 ; 7.5 ib; at 7.25 ib the shunt kept only 74 uA at ss, 85 C beside the new csa pair
 
 * second gate sink from vq
 * A quarter of the gate sink is drawn from vq through a resistor, because ib falls by a quarter at ss, -20 C while the csa pair's draw falls by a fifth, and the shunt kept only 51 uA there.
@@ -87,7 +87,7 @@ xdrop drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdrop
 xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=49.4 ; 23.2 kohm; with 11.6 kohm and 4.5 pF a 10 uA step on vq rebounded 45% at ss, -20 C, now 16%
 xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; about 9 pF, output impedance peak 0.47 kohm at tt and 0.85 kohm at ss, -20 C
-xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 144 uA at tt, 125 uA at ss, -20 C and 88 uA at ss, 85 C, near the load's density so its gate sits at the mirror's
+xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 155 uA at tt, 122 uA at ss, -20 C, 106 uA at ss, 85 C and 214 uA at ff, -20 C, near the load's density so its gate sits at the mirror's
 
 * overshoot clamp
 * During the supply ramp the amplifier slews while the surplus charges vq, so this device takes the excess once vq is about 0.1 V high.
