@@ -12,7 +12,7 @@ cwire_ib ib vss 20f ; wire estimate
 * The gate node follows vdd, and every femtofarad from it to a vss-referred node passes 12.5 times its charge into vq on a supply step, so its sink is cascoded and small.
 xgate gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=16 ad=58 as=58 pd=406 ps=406 ; 94 uA at tt (77 uA at ss, -20 C), same density and length as the source quarters
 xgate_casc gate ib gate_sink vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 10 fF to vss; V_DS 0.69 V against V_DSsat 0.10 V at ss, -20 C
-xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=7 ad=8.7 as=8.7 pd=64 ps=64 ; 7.5 ib; at 7.25 ib the shunt kept only 74 uA at ss, 85 C beside the new csa pair
+xgate_sink gate_sink ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=59 l=2 nf=7 ad=8.56 as=8.56 pd=63 ps=63 ; 7.4 ib, 72 uA at tt and 53 uA at ss, -20 C; at 7.25 ib the shunt kept only 74 uA at ss, 85 C beside the csa pair, and 7.5 ib cost 3.87 mW at tt
 
 * second gate sink from vq
 * A quarter of the gate sink is drawn from vq through a resistor, because ib falls by a quarter at ss, -20 C while the csa pair's draw falls by a fifth, and the shunt kept only 51 uA there.
@@ -26,7 +26,7 @@ xvq_filter_cap vss vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8
 xgate_sink_vq gate_sink vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=3.63 as=3.63 pd=27.9 ps=27.9 ; 12.5 times xvq_ref_diode, 23 uA at tt and 24 uA at ss, -20 C (17 uA at ss, 85 C)
 
 * source bias low-pass
-* The source current is about 117 times ib, so the bias line noise would reach vq as current noise well above its budget.
+* The source current is about 118 times ib, so the bias line noise would reach vq as current noise well above its budget.
 * Every mirror of ib in the rail takes the filtered copy.
 * The corner sits near 150 kHz, because the rail has no start-up control to bypass a slower filter.
 xfilter0 ib_low ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
@@ -50,7 +50,7 @@ xboost_load boost gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=82 l=2 nf=4 ad=11.9
 xboost_bypass vdd boost vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 3 pF, so the cascode gate follows a fast step with its source; the booster's closed-loop impedance then peaks under 1.2 dB at every corner
 
 * source
-xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; 1.17 mA in four quarters at tt; V_SD 0.28 V against V_DSsat 0.14 V, gm 3.4 mS, gds 70 uS each
+xsource0 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; 1.18 mA in four quarters at tt; V_SD 0.28 V against V_DSsat 0.14 V, gm 3.4 mS, gds 70 uS each
 xsource1 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; second quarter; at ss, -20 C V_SD 0.22 V against V_DSsat 0.11 V, gds 91 uS
 xsource2 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; third quarter; at ss, 85 C V_SD 0.32 V against V_DSsat 0.15 V
 xsource3 middle gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1300 l=2 nf=52 ad=189 as=189 pd=1327 ps=1327 ; fourth quarter; at ff, -20 C V_SD 0.26 V against V_DSsat 0.14 V, gds 99 uS
@@ -87,7 +87,7 @@ xdrop drop drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 xmirror shunt_gate drop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdrop
 xzero0 shunt_gate zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=49.4 ; 23.2 kohm; with 11.6 kohm and 4.5 pF a 10 uA step on vq rebounded 45% at ss, -20 C, now 16%
 xcompensation vss zero_1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; about 9 pF, output impedance peak 0.47 kohm at tt and 0.85 kohm at ss, -20 C
-xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 155 uA at tt, 122 uA at ss, -20 C, 106 uA at ss, 85 C and 214 uA at ff, -20 C, near the load's density so its gate sits at the mirror's
+xshunt vq shunt_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=4 ad=14.5 as=14.5 pd=104 ps=104 ; 139 uA at tt, 111 uA at ss, -20 C, 90 uA at ss, 85 C and 198 uA at ff, -20 C, near the load's density so its gate sits at the mirror's
 
 * overshoot clamp
 * During the supply ramp the amplifier slews while the surplus charges vq, so this device takes the excess once vq is about 0.1 V high.
