@@ -15,14 +15,18 @@ xload load pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42 
 xcascode_p out pc load vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=7 as=7 pd=50 ps=50 ; long for gain
 
 * bias legs
-xleg_pb pb_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA
+xleg_pb pb_leg ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 4.1 uA, V_DS 0.25 V against V_DSsat 0.23 V at tt, 0.23 V against 0.20 V at ss, -20 C
+xleg_pb_cascode pb_raw vcn_raw pb_leg vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; V_DS 0.29 V against V_DSsat 0.18 V at tt, 0.17 V against 0.16 V at ss, -20 C
 xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same size as xleg_vcn and xleg_vref
-xleg_pc pc_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA
+xleg_pc pc_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA, uncascoded because pc_raw sits at 0.34 V at tt
 xdiode_pc pc_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaves the load about 0.3 V
 xleg_vcn vcn_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdiode_vcn vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sets the fold at 0.375 V against the sink's V_DSsat of 0.243 V at tt, 0.307 V against 0.188 V at ss, -20 C
 xleg_vref vref pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; output baseline near 0.6 V
+* The reset holds the output at a copy of vref, so that the feedback still sees the output's error against vref itself.
+xleg_hold hold pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xleg_vref
+xdiode_hold hold hold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xdiode_vref
 
 * bias low-pass filters
 * The mirrors into the fold and the output multiply the current noise of their diodes and legs by up to 55,
@@ -51,25 +55,10 @@ xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset
-* A switch across Cf would set out = in near 0.2 V and starve the fold sink, so the reset holds each side at its own level.
+* A switch across Cf would set out = in near 0.2 V and starve the fold sink, so the reset holds only the output.
+* The input is left to the feedback, whose fast tail runs through reset too, so it settles where the closed loop wants it.
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.45 ; 225 fF, the drawn input-to-output coupling adds about 25 fF
-xreset_out fb rst vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; minimum, low injection
-xreset_in in rst idle vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; same size as xreset_out
-
-* idle level
-* A copy of the input stage at its density gives the input's V_SG: its sink's copy less its load's copy.
-* The sink's copy is turned around into a wide nfet, since a sink at the sink's own density would sit in triode at 0.2 V.
-* The resistor keeps the copy's drain near the fold level, because at the input's length its V_SG follows V_SD.
-* The turn-around draws from vq, so the leg costs no supply power, and it stays on after reset, so the draw on vq does not step.
-xlevel level_drain idle vq vq sky130_fd_pr__pfet_01v8 w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 3.6 uA, V_SD 0.77 V as the input's at tt; 7 um shares the input finger's model bin, and the pair's draw steps 0.8 uA at tt
-xlevel_drop level_drain idle vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 46 kohm, 0.17 V at 3.6 uA, the fold's height above the input
-xlevel_sink level_turn ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; 9.2 uA, V_DS 0.48 V against V_DSsat 0.23 V at tt, 0.42 V against 0.18 V at ss, -20 C
-xlevel_turn level_turn level_turn vq vq sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 9.2 uA, low threshold leaves xlevel_sink 0.42 V at ss, -20 C
-xlevel_feed level_low level_turn vq vq sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/8 of xlevel_turn, 3.6 uA at tt
-xlevel_diode level_low level_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3.6 uA, weak inversion, V_DSsat 0.08 V at tt
-xlevel_mirror idle level_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; V_DS 0.20 V against V_DSsat 0.08 V at tt, 0.17 V against 0.06 V at ss, -20 C
-xlevel_load level_load pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.22 uA at tt, the load's share of the input current
-xlevel_cascode idle pc level_load vdd sky130_fd_pr__pfet_01v8 w=0.48 l=1 ad=0.14 as=0.14 pd=1.54 ps=1.54 ; gives xlevel_load the load's V_SD, 0.38 V at tt
+xreset_out fb rst hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; minimum, low injection
 
 * start-up clamp
 * A railed output could otherwise wait hundreds of microseconds for ifb to move the 10 pF input.
@@ -88,11 +77,13 @@ xsense vss fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.
 xcopy copy ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of the tail
 xcopy_fast copy_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 ; replica of xtail_fast
 xcopy_switch copy fast_b copy_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xtail_switch
-xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice xhalf, for the half-tail sink
-xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the replica
+xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide for a low V_DSsat, 0.04 V at 37 nA at tt
+xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38 ; 5% over half, for its V_DS of 0.21 V against the diode's 0.41 V; the output then idles within 0.1 mV of its reset level at tt, 1.8 mV at ss, -20 C
 
-* fast select
-xinvert_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width
-xinvert_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+* fast select, while fast or rst is high
+xselect_rst_p select_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width
+xselect_fast_p fast_b fast select_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; in series with xselect_rst_p
+xselect_fast_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xselect_rst_n fast_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 
 .ends csa

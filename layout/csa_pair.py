@@ -410,12 +410,12 @@ def build_bias():
         Mos("xdiode_ifb", p, "ifb ifb vdd vdd", 2, 8),
         Mos("xbypass_ifb1", p, "vdd ifb vdd vdd", 30, 20),
         Mos("xturn_diode_main", p, "turn_high_main turn_gate_main vdd vdd", 8, 2, lvt=True),
-        Mos("xturn_pcascode_main", p, "turn_gate_main turn_main turn_high_main vdd", 8, 1, lvt=True),
+        Mos("xturn_pcascode_main", p, "turn_gate_main turn_main turn_high_main vdd", 24, 3, lvt=True),
         Mos("xfeed_main", p, "feed_main turn_gate_main vdd vdd", 7.5, 2, lvt=True),
-        Mos("xfeed_cascode_main", p, "ib_main turn_main feed_main vdd", 7.5, 1, lvt=True),
-        Mos("xfeed_cascode_replica", p, "ib_replica turn_replica feed_replica vdd", 7.5, 1, lvt=True),
+        Mos("xfeed_cascode_main", p, "ib_main turn_main feed_main vdd", 22.5, 3, lvt=True),
+        Mos("xfeed_cascode_replica", p, "ib_replica turn_replica feed_replica vdd", 22.5, 3, lvt=True),
         Mos("xfeed_replica", p, "feed_replica turn_gate_replica vdd vdd", 7.5, 2, lvt=True),
-        Mos("xturn_pcascode_replica", p, "turn_gate_replica turn_replica turn_high_replica vdd", 8, 1, lvt=True),
+        Mos("xturn_pcascode_replica", p, "turn_gate_replica turn_replica turn_high_replica vdd", 24, 3, lvt=True),
         Mos("xturn_diode_replica", p, "turn_high_replica turn_gate_replica vdd vdd", 8, 2, lvt=True),
         Mos("xdiode_ifb_fast", p, "ifb_fast ifb_fast vdd vdd", 32, 4, nf=4),
         Mos("xbypass_ifb_fast", p, "vdd ifb_fast vdd vdd", 20, 20),
@@ -427,10 +427,10 @@ def build_bias():
         Mos("xbypass_main", n, "vss ib_main vss vss", 20, 20),
         Mos("xbias_main", n, "ib_main ib_main vss vss", 2.2, 2),
         Mos("xturn_main", n, "turn_low_main ib_low vss vss", 4, 1),
-        Mos("xturn_cascode_main", n, "turn_main ib turn_low_main vss", 4, 1),
-        Mos("xcascode_ib", n, "ib_low ib ib_mid vss", 4, 1),
+        Mos("xturn_cascode_main", n, "turn_main ib turn_low_main vss", 12, 3),
+        Mos("xcascode_ib", n, "ib_low ib ib_mid vss", 12, 3),
         Mos("xdiode_ib", n, "ib_mid ib_low vss vss", 4, 1),
-        Mos("xturn_cascode_replica", n, "turn_replica ib turn_low_replica vss", 4, 1),
+        Mos("xturn_cascode_replica", n, "turn_replica ib turn_low_replica vss", 12, 3),
         Mos("xturn_replica", n, "turn_low_replica ib_low vss vss", 4, 1),
         Mos("xbias_replica", n, "ib_replica ib_replica vss vss", 2.2, 2),
         Mos("xbypass_replica", n, "vss ib_replica vss vss", 20, 20),
@@ -451,9 +451,9 @@ def build_csa():
     """one csa without its input device, which sits in the shared row; out and fb are one net in the pair"""
     canvas = Canvas("csa")
     p, n = "p", "n"
-    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "level_low", "level_turn", "idle", "in", "out", "copy", "vcn_raw",
-            "ib", "fast", "fast_b", "vref", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb", "pc_raw",
-            "pb_raw", "load", "level_load", "level_drain", "vq", "pc", "pb", "vdd"]
+    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "vcn_raw",
+            "ib", "fast", "select_mid", "fast_b", "vref", "hold", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
+            "pc_raw", "pb_raw", "load", "pc", "pb", "vdd"]
     channel = Channel(canvas, 0, nets)
     start = 4.0
     upper = fill(Row(canvas, start, channel.top, "down", 20), [
@@ -465,8 +465,10 @@ def build_csa():
         Mos("xdiode_pb", p, "pb_raw pb_raw vdd vdd", 4, 2),
         Mos("xleg_vcn", p, "vcn_raw pb_raw vdd vdd", 4, 2),
         Mos("xleg_vref", p, "vref pb_raw vdd vdd", 4, 2),
+        Mos("xleg_hold", p, "hold pb_raw vdd vdd", 4, 2),
         Mos("xdiode_pc", p, "pc_raw pc_raw vdd vdd", 1, 2),
-        Mos("xinvert_p", p, "fast_b fast vdd vdd", 0.84, 0.15),
+        Mos("xselect_rst_p", p, "select_mid rst vdd vdd", 0.84, 0.15),
+        Mos("xselect_fast_p", p, "fast_b fast select_mid vdd", 0.84, 0.15),
         Mos("xtail", p, "tail ifb vdd vdd", 1, 8),
         Mos("xtail_fast", p, "tail_fast ifb_fast vdd vdd", 16, 4, nf=2),
         Mos("xtail_switch", p, "tail fast_b tail_fast vdd", 1, 0.15),
@@ -476,12 +478,6 @@ def build_csa():
         Mos("xcopy_fast", p, "copy_fast ifb_fast vdd vdd", 16, 4, nf=2),
         Mos("xcopy", p, "copy ifb vdd vdd", 1, 8),
         Mos("xclamp_high", p, "in in out vdd", 0.42, 1),
-        Mos("xlevel_load", p, "level_load pb vdd vdd", 0.42, 8),
-        Mos("xlevel_cascode", p, "idle pc level_load vdd", 0.48, 1),
-        ("vq", p),
-        Mos("xlevel", p, "level_drain idle vq vq", 7, 0.3),
-        Mos("xlevel_turn", p, "level_turn level_turn vq vq", 8, 1, lvt=True),
-        Mos("xlevel_feed", p, "level_low level_turn vq vq", 3, 1, lvt=True),
     ])
     filters = fill(Row(canvas, start + 0.3, upper.high + 1.0, "down", 0.42), [
         ("ib", p),
@@ -492,11 +488,10 @@ def build_csa():
                                                      ("pc", "pc_half"), ("vcn_raw", "vcn_half"), ("vcn", "vcn_half")], 150)
     for first, second in zip(ends[::2], ends[1::2]):
         canvas.box("met1", first[0] - 0.5, first[1] - 0.175, second[0] + 0.5, second[1] + 0.175)
-    heads(canvas, resistors(canvas, 3.5, filters.high + 2.0 + 6 * 1.0 + 1.5, [("level_drain", "idle")], 50))
     lower = fill(Row(canvas, start, 0, "up", 20), [
         ("vss", n),
         Mos("xcap_ib0", n, "vss ib_quiet vss vss", 20, 20),
-        Mos("xleg_pb", n, "pb_raw ib_quiet vss vss", 1.1, 2),
+        Mos("xleg_pb", n, "pb_leg ib_quiet vss vss", 1.1, 2),
         Mos("xleg_pc", n, "pc_raw ib_quiet vss vss", 1.1, 2),
         Mos("xsink", n, "fold ib_quiet vss vss", 110, 2, nf=11),
         Mos("xcap_ib1", n, "vss ib_quiet vss vss", 20, 20),
@@ -508,19 +503,18 @@ def build_csa():
         Mos("xcap_vcn", n, "vss vcn vss vss", 20, 20),
         Mos("xcascode_n", n, "out vcn fold vss", 40, 1, nf=4),
         Mos("xdiode_vref", n, "vref vref vss vss", 5, 1),
-        Mos("xinvert_n", n, "fast_b fast vss vss", 0.42, 0.15),
-        Mos("xdiode_half", n, "copy copy vss vss", 2, 4),
-        Mos("xhalf", n, "in copy vss vss", 1, 4),
+        Mos("xdiode_hold", n, "hold hold vss vss", 5, 1),
+        Mos("xselect_fast_n", n, "fast_b fast vss vss", 0.42, 0.15),
+        Mos("xselect_rst_n", n, "fast_b rst vss vss", 0.42, 0.15),
+        Mos("xdiode_half", n, "copy copy vss vss", 16, 4),
+        Mos("xhalf", n, "in copy vss vss", 8.4, 4),
         Mos("xclamp_low", n, "in in out vss", 0.42, 1),
-        Mos("xreset_out", n, "out rst vref vss", 0.5, 0.15),
-        Mos("xreset_in", n, "in rst idle vss", 0.5, 0.15),
-        Mos("xlevel_sink", n, "level_turn ib_quiet vss vss", 2.2, 2),
-        Mos("xlevel_diode", n, "level_low level_low vss vss", 16, 4),
-        Mos("xlevel_mirror", n, "idle level_low vss vss", 16, 4),
+        Mos("xreset_out", n, "out rst hold vss", 0.5, 0.15),
+        Mos("xleg_pb_cascode", n, "pb_raw vcn_raw pb_leg vss", 1, 1),
         Mim("out", "in", 10.4, 10.45),
     ])
     foot = lower.low - 1.0
-    ports = risers(canvas, ["vss", "fold", "in", "out", "rst", "fast", "ib", "ifb", "ifb_fast", "vq", "vdd"],
+    ports = risers(canvas, ["vss", "fold", "in", "out", "rst", "fast", "ib", "ifb", "ifb_fast", "vdd"],
                    lower.x + 0.5, foot)
     channel.route(canvas.pins)
     return canvas, ports, foot
