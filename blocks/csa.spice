@@ -24,9 +24,6 @@ xleg_vcn vcn_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 xdiode_vcn vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sets the fold at 0.375 V against the sink's V_DSsat of 0.243 V at tt, 0.307 V against 0.188 V at ss, -20 C
 xleg_vref vref pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; output baseline near 0.6 V
-* The reset holds the output at a copy of vref, so that the feedback still sees the output's error against vref itself.
-xleg_hold hold pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xleg_vref
-xdiode_hold hold hold vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xdiode_vref
 
 * bias low-pass filters
 * The mirrors into the fold and the output multiply the current noise of their diodes and legs by up to 55,
@@ -55,10 +52,10 @@ xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset
-* A switch across Cf would set out = in near 0.2 V and starve the fold sink, so the reset holds only the output.
-* The input is left to the feedback, whose fast tail runs through reset too, so it settles where the closed loop wants it.
+* The reset has no switch on in or out. A switch across Cf would set out = in near 0.2 V and starve the fold sink,
+* and a switch from the input to a copied idle level missed the closed loop's level by 8 mV at ss, -20 C.
+* The fast tail runs through reset as well, so the loop itself sets out at vref and in wherever the fold balances.
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.45 ; 225 fF, the drawn input-to-output coupling adds about 25 fF
-xreset_out fb rst hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; minimum, low injection
 
 * start-up clamp
 * A railed output could otherwise wait hundreds of microseconds for ifb to move the 10 pF input.
@@ -76,9 +73,13 @@ xfeedback in vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 p
 xsense vss fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xfeedback
 xcopy copy ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of the tail
 xcopy_fast copy_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 ; replica of xtail_fast
-xcopy_switch copy fast_b copy_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xtail_switch
-xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide for a low V_DSsat, 0.04 V at 37 nA at tt
-xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38 ; 5% over half, for its V_DS of 0.21 V against the diode's 0.41 V; the output then idles within 0.1 mV of its reset level at tt, 1.8 mV at ss, -20 C
+xcopy_switch copy_fast_diode fast_b copy_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xtail_switch
+xdiode_half copy copy vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 37 nA, V_DSsat 0.04 V at tt
+xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38 ps=17.38 ; 5% over half for its V_DS of 0.21 V against 0.50 V, 0.504 of the diode at tt
+* The fast tail's half has a diode and sink of its own, so the slow sink's gate holds its level when fast falls.
+* The slow pair is long and wide, because at 37 nA a narrow pair set the sink 17% below half at the input's 0.21 V.
+xdiode_half_fast copy_fast_diode copy_fast_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA; short, so its gate falls with the tail node when fast falls
+xhalf_fast in copy_fast_diode vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=1 ad=1.32 as=1.32 pd=9.68 ps=9.68 ; width trimmed so that the fast idle is within 2.7 mV of the slow one at every corner
 
 * fast select, while fast or rst is high
 xselect_rst_p select_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width

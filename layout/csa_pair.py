@@ -451,8 +451,8 @@ def build_csa():
     """one csa without its input device, which sits in the shared row; out and fb are one net in the pair"""
     canvas = Canvas("csa")
     p, n = "p", "n"
-    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "vcn_raw",
-            "ib", "fast", "select_mid", "fast_b", "vref", "hold", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
+    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "copy_fast_diode", "vcn_raw",
+            "ib", "fast", "select_mid", "fast_b", "vref", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
             "pc_raw", "pb_raw", "load", "pc", "pb", "vdd"]
     channel = Channel(canvas, 0, nets)
     start = 4.0
@@ -465,7 +465,6 @@ def build_csa():
         Mos("xdiode_pb", p, "pb_raw pb_raw vdd vdd", 4, 2),
         Mos("xleg_vcn", p, "vcn_raw pb_raw vdd vdd", 4, 2),
         Mos("xleg_vref", p, "vref pb_raw vdd vdd", 4, 2),
-        Mos("xleg_hold", p, "hold pb_raw vdd vdd", 4, 2),
         Mos("xdiode_pc", p, "pc_raw pc_raw vdd vdd", 1, 2),
         Mos("xselect_rst_p", p, "select_mid rst vdd vdd", 0.84, 0.15),
         Mos("xselect_fast_p", p, "fast_b fast select_mid vdd", 0.84, 0.15),
@@ -474,7 +473,7 @@ def build_csa():
         Mos("xtail_switch", p, "tail fast_b tail_fast vdd", 1, 0.15),
         Mos("xfeedback", p, "in vref tail vdd", 4, 4, lvt=True),
         Mos("xsense", p, "vss out tail vdd", 4, 4, lvt=True),
-        Mos("xcopy_switch", p, "copy fast_b copy_fast vdd", 1, 0.15),
+        Mos("xcopy_switch", p, "copy_fast_diode fast_b copy_fast vdd", 1, 0.15),
         Mos("xcopy_fast", p, "copy_fast ifb_fast vdd vdd", 16, 4, nf=2),
         Mos("xcopy", p, "copy ifb vdd vdd", 1, 8),
         Mos("xclamp_high", p, "in in out vdd", 0.42, 1),
@@ -503,13 +502,13 @@ def build_csa():
         Mos("xcap_vcn", n, "vss vcn vss vss", 20, 20),
         Mos("xcascode_n", n, "out vcn fold vss", 40, 1, nf=4),
         Mos("xdiode_vref", n, "vref vref vss vss", 5, 1),
-        Mos("xdiode_hold", n, "hold hold vss vss", 5, 1),
         Mos("xselect_fast_n", n, "fast_b fast vss vss", 0.42, 0.15),
         Mos("xselect_rst_n", n, "fast_b rst vss vss", 0.42, 0.15),
         Mos("xdiode_half", n, "copy copy vss vss", 16, 4),
         Mos("xhalf", n, "in copy vss vss", 8.4, 4),
+        Mos("xhalf_fast", n, "in copy_fast_diode vss vss", 4.55, 1),
+        Mos("xdiode_half_fast", n, "copy_fast_diode copy_fast_diode vss vss", 8, 1),
         Mos("xclamp_low", n, "in in out vss", 0.42, 1),
-        Mos("xreset_out", n, "out rst hold vss", 0.5, 0.15),
         Mos("xleg_pb_cascode", n, "pb_raw vcn_raw pb_leg vss", 1, 1),
         Mim("out", "in", 10.4, 10.45),
     ])
