@@ -33,22 +33,22 @@ xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * Triode nfets with a gate at vdd stopped the operating point from converging at ss and 85 C.
 xfilter_ib0 ib vss ib_half ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
 xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; second half of xfilter_ib0
-xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum length, closed only while rst is high
+xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only while rst is high; 0.42 um halves the charge that its opening leaves on the sink gate
 xcap_ib0 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF in two, beside the sink gate
 xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second half, as xcap_ib0
 * A triode pfet on the cascode gate conducted only while vcn_raw was well above threshold, so a gate left low
 * at the end of reset stayed low and railed the output. The poly resistors conduct both ways.
 xfilter_vcn0 vcn_raw vcn_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_vcn1 vcn_half vcn vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_vcn0
-xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
+xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
 xcap_vcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 xfilter_pb0 pb_raw pb_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_pb1 pb_half pb vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pb0
-xbypass_pb pb_raw rst pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
+xbypass_pb pb_raw rst pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
 xcap_pb vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 xfilter_pc0 pc_raw pc_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_pc1 pc_half pc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pc0
-xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as xbypass_ib
+xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset

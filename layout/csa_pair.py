@@ -451,8 +451,8 @@ def build_csa():
     """one csa without its input device, which sits in the shared row; out and fb are one net in the pair"""
     canvas = Canvas("csa")
     p, n = "p", "n"
-    nets = ["vss", "rst", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "copy_fast_diode", "vcn_raw",
-            "ib", "fast", "select_mid", "fast_b", "vref", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
+    nets = ["rst", "vss", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "copy_fast_diode", "vref", "vcn_raw",
+            "ib", "fast", "select_mid", "fast_b", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
             "pc_raw", "pb_raw", "load", "pc", "pb", "vdd"]
     channel = Channel(canvas, 0, nets)
     start = 4.0
@@ -494,10 +494,10 @@ def build_csa():
         Mos("xleg_pc", n, "pc_raw ib_quiet vss vss", 1.1, 2),
         Mos("xsink", n, "fold ib_quiet vss vss", 110, 2, nf=11),
         Mos("xcap_ib1", n, "vss ib_quiet vss vss", 20, 20),
-        Mos("xbypass_ib", n, "ib rst ib_quiet vss", 1, 0.15),
-        Mos("xbypass_pb", n, "pb_raw rst pb vss", 1, 0.15),
-        Mos("xbypass_pc", n, "pc_raw rst pc vss", 1, 0.15),
-        Mos("xbypass_vcn", n, "vcn_raw rst vcn vss", 1, 0.15),
+        Mos("xbypass_ib", n, "ib rst ib_quiet vss", 0.42, 0.15),
+        Mos("xbypass_pb", n, "pb_raw rst pb vss", 0.42, 0.15),
+        Mos("xbypass_pc", n, "pc_raw rst pc vss", 0.42, 0.15),
+        Mos("xbypass_vcn", n, "vcn_raw rst vcn vss", 0.42, 0.15),
         Mos("xdiode_vcn", n, "vcn_raw vcn_raw vss vss", 0.42, 3),
         Mos("xcap_vcn", n, "vss vcn vss vss", 20, 20),
         Mos("xcascode_n", n, "out vcn fold vss", 40, 1, nf=4),
