@@ -33,7 +33,7 @@ xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * Triode nfets with a gate at vdd stopped the operating point from converging at ss and 85 C.
 xfilter_ib0 ib vss ib_half ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
 xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; second half of xfilter_ib0
-xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only while rst is high; 0.42 um halves the charge that its opening leaves on the sink gate
+xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only while rst is high; at 1 um the charge that its opening left on the sink gate stepped the pair's draw on vq by 0.54 uA at tt, 0.23 uA at 0.42 um
 xcap_ib0 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF in two, beside the sink gate
 xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second half, as xcap_ib0
 * A triode pfet on the cascode gate conducted only while vcn_raw was well above threshold, so a gate left low
@@ -68,7 +68,7 @@ xclamp_low in in fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * The sink on the input copies half of a replica of the tail, so the net current into the input stays within half the tail.
 xtail tail ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, half the diode
 xtail_fast tail_fast ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.4 ; 2 uA, half the diode, low density for headroom
-xtail_switch tail fast_b tail_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum length, closed while fast is high
+xtail_switch tail fast_b tail_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum length, closed while fast or rst is high
 xfeedback in vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold leaves the tail room at 1.71 V
 xsense vss fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xfeedback
 xcopy copy ifb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of the tail
