@@ -32,7 +32,7 @@ Block diagram
      - quiet rail ``vq`` for both CSA input devices: a cascoded pfet current source from ``vdda`` and a slow shunt loop to ``vssa``
      - ``blocks/rail.spice``
    * - ``csa_pair``
-     - main and replica CSA (folded cascode, Krummenacher feedback, Cf = 225 fF, reset switches that hold each output at its reference and each input at its idle level), their cascoded bias and the dummy of 6 pF and five switched groups (0.25 to 4 pF); drawn
+     - main and replica CSA (folded cascode, Krummenacher feedback, Cf = 225 fF, a reset phase in which the fast feedback holds each output at its reference), their cascoded bias and the dummy of 6 pF and five switched groups (0.25 to 4 pF); drawn
      - ``blocks/csa_pair.spice``, ``layout/csa_pair.py``
    * - ``shaper``
      - differential CR-RC² in two stages with a 2-bit trim of every time constant

@@ -312,7 +312,7 @@ These findings came from a reading of the landed channel with runs of the supply
    * - R36
      - blocker
      - With the inputs at 0.2 V, a reset switch across Cf let the fold sink leave saturation, so each CSA drew 20 to 55 µA less from ``vq`` in reset.
-     - While ``csa_rst`` is high, ``xreset_out`` holds each output at the feedback's reference and ``xreset_in`` holds each input at the idle level of a copy of the input stage on ``vq``.
+     - No switch touches the CSA's input or output. While ``csa_rst`` is high the fast Krummenacher tail stays on, so each CSA's own loop holds its output at the feedback's reference and its input where the fold balances, and the fold sink stays saturated. A first form with switches to a copy of the input stage's idle level missed by 8 mV at ss, −20 °C.
      - ``block_csa_pair`` and ``rail`` print the pair's draw on ``vq`` in reset and in operation.
    * - R37
      - major

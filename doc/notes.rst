@@ -70,10 +70,10 @@ Input level and headroom
    With the inputs at 0.3 V the rail's source had only 0.3 V at tt, and its four quarters ran in triode (V_SD 0.131 V against V_DSsat 0.150 V), so it gave about 10 kΩ instead of the 0.5 MΩ that the disturbance needs. The rail's reference now taps 3 of its 13 divider units, which puts the inputs at 0.207 V and ``vq`` at 1.148 V at tt (``rail`` bench). Every operating window of the benches moved with it (``vq`` 0.95 to 1.45 V, inputs 0.12 to 0.3 V).
 
 Reset switch across Cf
-   At out = in = 0.2 V the load's current pulled the fold node below the fold sink's V_DSsat, so each CSA drew tens of µA less from ``vq`` in reset than in operation (66 to 150 µA for the pair over the corners, ``rail`` bench on the rail's first cut). The switch across Cf is gone. While ``csa_rst`` is high, ``xreset_out`` holds each output at the feedback's reference ``vref`` and ``xreset_in`` holds each input at ``idle``, the level of a small copy of the input stage whose source is on ``vq``. At tt the pair's draw then changes by 0.8 µA between reset and operation (``block_csa_pair``).
+   At out = in = 0.2 V the load's current pulled the fold node below the fold sink's V_DSsat, so each CSA drew tens of µA less from ``vq`` in reset than in operation (66 to 150 µA for the pair over the corners, ``rail`` bench on the rail's first cut). The switch across Cf is gone. A first replacement held each output at ``vref`` and each input at the level of a small copy of the input stage on ``vq``, but at ss, −20 °C the copy's V_SG sat 8 mV below the input's, and the pair's draw stepped 109 µA at the end of reset. Now no switch touches the input or the output. While ``csa_rst`` is high the fast Krummenacher tail stays on, so the loop itself holds the output at ``vref`` and the input where the fold balances, and the fast tail has a short half-sink of its own, so that its idle level agrees with the slow one within 2.7 mV. The pair's draw then changes by 0.65 to 0.97 µA between reset and operation at the four corners, with the fold 102 to 176 mV above V_DSsat (``block_csa_pair``). The bias bypass switches are at minimum width, because the charge that a 1 µm switch left on the sink gate stepped the pair's draw by 0.54 µA.
 
 CSA bias on vdda
-   The CSA bias's turn-around mirrors had their drains one V_SG below vdda, so each fold sink moved 7.6 µA and each input current 6.6 µA per 100 mV (``rail`` bench). The ``ib`` input, the turn-around and the feeds are now cascoded, each cascode gate one resistor drop above its diode, and the turn-around pfets are pfet_01v8_lvt, because a standard pfet's 1.29 V of V_SG starved the nfet cascode below it (28 µA per 100 mV with standard pfets). Each input current now moves about 0.5 µA per 100 mV, from the load's bias leg and the unit bias current.
+   The CSA bias's turn-around mirrors had their drains one V_SG below vdda, so each fold sink moved 7.6 µA and each input current 6.6 µA per 100 mV (``rail`` bench). The ``ib`` input, the turn-around and the feeds are now cascoded, each cascode gate one resistor drop above its diode, and the turn-around pfets are pfet_01v8_lvt, because a standard pfet's 1.29 V of V_SG starved the nfet cascode below it (28 µA per 100 mV with standard pfets). With the load's bias leg cascoded as well, each input current moves 0.33 to 0.43 µA per 100 mV over the corners, of which 0.22 to 0.27 µA is the bias block's own reference moving 460 to 580 ppm per 100 mV.
 
 Core bench without the rail
    ``core_step`` fed ``vq`` from a behavioural source referred to ground and the bias lines from ideal sources, so it never saw the path that fails the channel and read 0.03 to 0.38 fC. It now holds the schematic ``rail`` and ``bias`` on the stepped supply. On the first run, before any other change, it read 0.42 fC at tt with ``vq`` moving 5.3 mV.
