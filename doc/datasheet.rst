@@ -251,7 +251,7 @@ The curves were drawn by ``make plots`` and ``make spectra`` on 2026-12-23, from
 .. figure:: csa_pair_layout.png
    :width: 70%
 
-   The drawn CSA pair, about 415 x 285 µm, rendered by ``layout/render.py``. ``doc/layout.rst`` describes it.
+   The drawn CSA pair, about 440 x 306 µm, rendered by ``layout/render.py``. ``doc/layout.rst`` describes it.
 
 Limits of use
 -------------

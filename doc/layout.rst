@@ -1,7 +1,7 @@
 Drawn core
 ==========
 
-The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the 10 pF dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures about 415 x 285 µm (117,965 µm² as LVS counts it). The rail stays a schematic block.
+The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the trimmed dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures about 440 x 306 µm (143,050 µm² as LVS counts it). The rail stays a schematic block.
 
 .. figure:: csa_pair_layout.png
    :width: 100%
@@ -24,7 +24,7 @@ CSAs
    ``csa`` holds everything of one amplifier except its input device. It is placed above the channel twice, the replica cell mirrored about the centre line of the input row, so both amplifiers have the same devices at the same distance from the row. The channel between the row and the CSAs carries one met3 track per net, reached by met2 drops.
 
 Dummy array
-   The dummy is a grid of 4 x 7 cap_mim_m3_1 units of 22.21 µm on a 24.21 µm pitch, below the input row. The inner 2 x 5 units are the ten active ones (``xdummy0`` to ``xdummy9``, about 1 pF each), with their top plates on ``replica_in``. The 18 units of the ring have their top plate tied to the bottom plate, so every active unit sees the same neighbours on all four sides. The bottom plate is one met3 sheet, labelled ``det_ref``. A met4 riser takes ``replica_in`` from the top of the array over the input row to its track in the channel.
+   The dummy is a grid of 7 x 13 cap_mim_m3_1 units of 11.02 µm (0.25 pF) below the input row. The inner 5 x 11 units are the active ones, with their top plates on ``replica_in``: 24 fixed units on ``det_ref`` and the groups of 1, 2, 4, 8 and 16 units behind the switches ``dtrim0`` to ``dtrim4``. The centre unit is the 1-unit group, and every other group is made of pairs mirrored through the centre, handed out from the centre outwards, so that each group's centroid is the array's (``dummy_groups``). Each core unit has its own bottom plate, taken by a met2 track under its column to the ``det_ref`` frame or to the switches' channel below the array. The ring's units have both plates on ``det_ref``, so every active unit sees the same neighbours. The five nfet switches (2 to 32 µm wide, R_on × C_group about 0.1 ns at tt) sit in a row under that channel at the ``det_ref`` edge. A met4 riser takes ``replica_in`` from the top of the array over the input row to its track in the channel.
 
 Bias
    ``csa_bias`` holds the shared bias terminations of ``ib``, ``ifb`` and ``ifb_fast`` and the bias feed of each CSA. It is placed to the left of the array and below the channel, mirrored about its horizontal axis so that its risers meet the channel.
