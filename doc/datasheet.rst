@@ -258,10 +258,9 @@ Limits of use
 
 The channel is not signed off. The rows below are unmet in the run above, and each is listed in ``signoff/pending``.
 
-- Supply-step disturbance is 0.35 fC to 0.51 fC at tt, but up to 5.3 fC at ff_cold, because the rail's source keeps too much admittance at 20 MHz. The supply must be filtered on the board or the chip accordingly.
-- ENC reaches 1786 e at ss_hot against the specification's 1500 e.
-- The threshold spread is 1.25 fC (sigma over 20 mismatch samples at tt), so a threshold below about 4 fC needs a per-channel trim of ``vth``.
-- At the slow corners the peak detector holds a 2 fC peak up to 12 mV off, so small events can fail the readout check there (rows ``function``, ``short_trigger`` and ``reset_event``).
+- The quiet rail moves 0.5 to 0.7 mV for a 100 mV supply step, against the 0.2 mV of its own row, and its bench finds no operating point in the dc sweep of the supply at ss_cold. The channel's disturbance (0.19 to 0.28 fC) meets the specification through the trimmed dummy.
+- The threshold spread is 1.14 fC (sigma over 20 mismatch samples at tt), so a threshold below about 4 fC needs a per-channel trim of ``vth``.
+- At the slow corners the peak detector holds a 2 fC peak several mV off, so small events can fail the readout check there, and at tt the hold nodes are not back within 10 mV after a 100 fC event in time for the check (rows ``function``, ``short_trigger`` and ``reset_event``).
 - The shaper has no pole-zero cancellation, so after an event its output undershoots (about 5 mV, 600 ns after 12.5 fC at tt). An event near the threshold that comes in that time can be missed or held wrong, as a 2.5 fC event 700 ns after a pile-up is at a 2 fC threshold (review finding F13).
 - Bias and CSA settling after the supply ramp takes longer than 5 µs.
 - The crossings of process against temperature and supply found two more misses (``doc/crossings.rst``): the peak detector at ff, 85 °C and 1.71 V, and the trim range with the passives low at ss.
