@@ -12,6 +12,8 @@ false triggers with the logic aggressor toggling
 .include benches/include/buffers.sp
 .include benches/include/static.sp
 .include benches/include/charge.sp
+* the clock runs from the start, its rising edges at 12.5 ns plus whole periods
+.param clock_start = 12.5n
 .include benches/include/clock.sp
 .include benches/include/aggressor.sp
 * armed from 200 ns to 2200 ns so that the hold nodes catch the largest excursion

@@ -30,6 +30,8 @@ whole channel with the readout controller: events, short trigger, pile-up, event
 .csparam stop_at = {stop_at}
 
 .include benches/include/channel.sp
+* the clock runs from the start, its rising edges at 12.5 ns plus whole periods
+.param clock_start = 12.5n
 .include benches/include/clock.sp
 .include benches/include/controller.sp
 vdda_source vdda_board 0 {vdd}

@@ -3,6 +3,9 @@
 The search runs as a deck of its own because d_cosim cannot restart the
 controller's simulation after a reset, so the chain deck gets the peaking
 code and the dummy code as parameters, and the thresholds its measured gain.
+For the same reason a deck that must run once for each value of a parameter
+(the power-up deck, once for each supply ramp) is run as separate decks,
+with --each NAME=V1,V2.
 """
 
 import argparse
@@ -131,11 +134,24 @@ def with_gain(body, gain):
     return with_parameter(body, "gain_mv_fc", f"{gain:.6g}")
 
 
+def runs(deck, stem, each):
+    """(name, deck) for each run: the deck as it is, or one run for each value of one parameter"""
+    if each is None:
+        return [(stem, deck)]
+    name, _, values = each.partition("=")
+    texts = [value.strip() for value in values.split(",")]
+    if not name or not all(re.fullmatch(r"[-+]?[0-9.]+([eE][-+]?[0-9]+)?", text) for text in texts):
+        raise ChainError(f"--each {each}: expected NAME=V1,V2 with plain numbers")
+    return [(f"{stem}_{index + 1}", with_parameter(deck, name, text)) for index, text in enumerate(texts)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", default="benches/peaking.sp")
     parser.add_argument("--chain", default="benches/chain.sp")
     parser.add_argument("--configuration", default="signoff/channel.toml")
+    parser.add_argument("--each", metavar="NAME=V1,V2",
+                        help="run the deck once for each value of its '.param NAME = N' line")
     arguments = parser.parse_args(argv)
     root = os.getcwd()
     try:
@@ -148,8 +164,10 @@ def main(argv=None):
         code = chosen_code(output)
         gain = measured_gain(output)
         deck = with_dummy_code(with_gain(with_code(chain, code), gain), dummy_code(output))
-        output = simulate(compose(deck, setting, init, root), "chain", setting["SIGNOFF_DIR"])
-        sys.stdout.write(output)
+        stem = os.path.splitext(os.path.basename(arguments.chain))[0]
+        for name, text in runs(deck, stem, arguments.each):
+            output = simulate(compose(text, setting, init, root), name, setting["SIGNOFF_DIR"])
+            sys.stdout.write(output)
     except (ChainError, OSError) as error:
         print(f"Error: {error}")
         return 2

@@ -84,3 +84,21 @@ def test_dummy_code_replaces_the_deck_parameter():
     assert ".param dummy_code = 21\n" in chain.with_dummy_code(body, 21)
     with pytest.raises(chain.ChainError):
         chain.with_dummy_code(body.replace(".param dummy_code = 0\n", ""), 21)
+
+
+def test_each_value_gets_a_run_of_its_own():
+    deck = "title\n.param ramp = 1e-6\n.control\n.endc\n"
+    runs = chain.runs(deck, "powerup", "ramp=1e-6,100e-6")
+    assert [name for name, _ in runs] == ["powerup_1", "powerup_2"]
+    assert ".param ramp = 100e-6" in runs[1][1]
+    assert ".param ramp = 1e-6" in runs[0][1]
+
+
+def test_without_each_the_deck_runs_once():
+    assert chain.runs("deck", "chain", None) == [("chain", "deck")]
+
+
+@pytest.mark.parametrize("each", ["ramp", "=1e-6", "ramp=1u", "ramp=1e-6,"])
+def test_each_that_is_not_name_and_numbers_fails(each):
+    with pytest.raises(chain.ChainError):
+        chain.runs("title\n.param ramp = 1e-6\n", "powerup", each)
