@@ -30,7 +30,7 @@ vdet_ref det_ref 0 0
 vprobe probe 0 dc 0 ac 1
 xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11.05
 
-xrail vq ib_rail vdd 0 rail
+xrail vq csa_rst ib_rail vdd 0 rail
 xpair det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd 0 csa_pair
 
 * fold saturation probes

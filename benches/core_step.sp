@@ -14,7 +14,7 @@ xpair det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtri
 vdd_source vdd 0 pwl(0 {vdd} 1.3u {vdd})
 
 * quiet rail and bias block on the stepped supply
-xrail vq ib_rail vdd 0 rail
+xrail vq csa_rst ib_rail vdd 0 rail
 xbias ib ib_rail ib_sh ib_pd ib_disc ifb ifb_fast vdd 0 bias
 cwire_vq vq 0 40f
 cwire_ib ib 0 60f

@@ -23,7 +23,7 @@ vcsa_rst csa_rst 0 0
 vfast fb_fast 0 0
 
 xbias ib_csa ib_rail ib_sh ib_pd ib_disc ifb ifb_fast vdda vssa bias
-xrail vq ib_rail vdda vssa rail
+xrail vq csa_rst ib_rail vdda vssa rail
 xcsa_bias ib_csa ifb ifb_fast ib_main ib_replica vdda vssa csa_bias
 xmain det_in sig fb vq csa_rst fb_fast ib_main ifb ifb_fast vdda vssa csa
 xreplica replica_in ref ref vq csa_rst fb_fast ib_replica ifb ifb_fast vdda vssa csa

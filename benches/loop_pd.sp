@@ -13,7 +13,7 @@ rcm vcm_src vcm 10k
 cwire_vcm vcm 0 80f
 
 * the csa pair and shaper at their baseline drive the detector, which tracks
-xrail vq ib_rail vdd 0 rail
+xrail vq csa_rst ib_rail vdd 0 rail
 .include benches/include/dummy_code.sp
 .include benches/include/dummy_trim.sp
 xcsa det_in 0 sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd 0 csa_pair

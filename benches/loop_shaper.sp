@@ -21,7 +21,7 @@ vtrim0 trim0 0 {t0*vdd}
 vtrim1 trim1 0 {t1*vdd}
 
 * the csa pair on its rail drives the shaper, with the detector on its input
-xrail vq ib_rail vdd 0 rail
+xrail vq csa_rst ib_rail vdd 0 rail
 .include benches/include/dummy_code.sp
 .include benches/include/dummy_trim.sp
 xcsa det_in 0 inp inn vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd 0 csa_pair

@@ -22,9 +22,13 @@ whole channel powered up from all nodes at zero, then the controller's start-up 
 .csparam stop_at = {stop_at}
 
 .include benches/include/channel.sp
-.param clock_start = {ramp + 12.5n}
-.include benches/include/clock.sp
 .include benches/include/controller.sp
+
+* board clock, 1 ns edges, through 50 ohm to the controller's input bridge
+* The chip-side clock buffer is left out here: its switching took four fifths of each run's time, and its
+* supply current is the aggressor of the aggressor bench and runs in the chain bench.
+vclock clock_board 0 pulse(0 {vddd} {ramp + 12.5n} 1n 1n 11.5n 25n)
+rclock clock_board clock 50
 vdda_source vdda_board 0 pwl(0 0 {ramp} {vdd})
 vddd_source vddd_board 0 pwl(0 0 {ramp} {vddd})
 vreset rst_board 0 pwl(0 0 {release_at} 0 {release_at + 1n} {vddd})

@@ -8,7 +8,7 @@ vdda vdda 0 dc {step_from} ac 1 pwl(0 {step_from} 100n {step_from} 101n {step_to
 vrail_supply vdda rail_vdd 0
 xbias ib_csa bias_rail ib_sh ib_pd ib_disc ifb ifb_fast vdda 0 bias
 vbias_rail bias_rail ib_rail 0
-xrail vq ib_rail rail_vdd 0 rail
+xrail vq csa_rst ib_rail rail_vdd 0 rail
 cwire_vq vq 0 40f
 vload vq load_vq 0
 .include benches/include/dummy_code.sp

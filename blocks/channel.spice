@@ -1,7 +1,7 @@
 .subckt channel det_in det_ref vcm vth trim0 trim1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 csa_rst fb_fast pd_hold pd_rst trig hold_p hold_n vdd vss
 
 xbias ib_csa ib_rail ib_sh ib_pd ib_disc ifb ifb_fast vdd vss bias ; reference currents for every block
-xrail vq ib_rail vdd vss rail ; quiet rail for both input devices
+xrail vq csa_rst ib_rail vdd vss rail ; quiet rail for both input devices
 xcsa det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd vss csa_pair ; main and replica csa with the dummy
 xshaper sig ref outp outn vcm trim0 trim1 ib_sh vdd vss shaper ; takes sig minus ref
 xpdet outp outn hold_p hold_n pd_hold pd_rst vcm ib_pd vdd vss hold_p hold_n pdet ; sense pins tied to the holds

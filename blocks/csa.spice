@@ -20,7 +20,9 @@ xleg_pb_cascode pb_raw vcn_raw pb_leg vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2
 xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same size as xleg_vcn and xleg_vref
 xleg_pc pc_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA, uncascoded because pc_raw sits at 0.34 V at tt
 xdiode_pc pc_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaves the load about 0.3 V
-xleg_vcn vcn_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+* The cascode diode takes its current from the pc leg, which ib alone sets. Fed from pb_raw, as it was, it
+* formed a loop with xleg_pb_cascode that rested at zero current after a power-up from 0 V.
+xleg_vcn vcn_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA, same size as xdiode_pc
 xdiode_vcn vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sets the fold at 0.375 V against the sink's V_DSsat of 0.243 V at tt, 0.307 V against 0.188 V at ss, -20 C
 xleg_vref vref pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; output baseline near 0.6 V
@@ -28,27 +30,32 @@ xdiode_vref vref vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 * bias low-pass filters
 * The mirrors into the fold and the output multiply the current noise of their diodes and legs by up to 55,
 * so every such gate sits behind a series resistance and a MOS capacitor.
-* The bypass switches close while rst is high, so the biases settle at the speed of the diodes during start-up.
+* The bypass switches close while rst or fast is high, so the biases settle at the speed of the diodes during start-up,
+* and the fold's swings in the fast phase can't kick the sink gate through its 1 pF of gate-drain capacitance.
 * The sink gate needs megohms, taken from triode pfets with a gate at vss and their own well on the diode side.
 * Triode nfets with a gate at vdd stopped the operating point from converging at ss and 85 C.
 xfilter_ib0 ib vss ib_half ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 5 Mohm in two
 xfilter_ib1 ib_half vss ib_quiet ib sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; second half of xfilter_ib0
-xbypass_ib ib rst ib_quiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only while rst is high; at 1 um the charge that its opening left on the sink gate stepped the pair's draw on vq by 0.54 uA at tt, 0.23 uA at 0.42 um
+xbypass_ib ib start ib_quiet vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only in the start-up phases; lvt, because a standard nfet passing 0.83 V stayed off at ss, -20 C and 1.71 V; at 1 um the charge that its opening left on the sink gate stepped the pair's draw on vq by 0.54 uA at tt, 0.23 uA at 0.42 um
 xcap_ib0 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 6 pF in two, beside the sink gate
 xcap_ib1 vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second half, as xcap_ib0
 * A triode pfet on the cascode gate conducted only while vcn_raw was well above threshold, so a gate left low
 * at the end of reset stayed low and railed the output. The poly resistors conduct both ways.
 xfilter_vcn0 vcn_raw vcn_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_vcn1 vcn_half vcn vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_vcn0
-xbypass_vcn vcn_raw rst vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
+xbypass_vcn vcn_raw start vcn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xbypass_ib, lvt for the 1.04 V it passes at ss, -20 C
 xcap_vcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 xfilter_pb0 pb_raw pb_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_pb1 pb_half pb vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pb0
-xbypass_pb pb_raw rst pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
+xbypass_pb pb_raw start pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
 xcap_pb vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 xfilter_pc0 pc_raw pc_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Mohm in two
 xfilter_pc1 pc_half pc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pc0
-xbypass_pc pc_raw rst pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
+xbypass_pc pc_raw start pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
+* At power-up pc starts at vdd with its 3 pF, and the cascode diode's leg waits for it. While rst is high this pull
+* holds pc low, so vcn and the pb leg come up at once; in the fast phase the diode brings pc back within 1 mV.
+* Without it vcn rose only at the end of the fast phase at ss, -20 C, and the outputs took 30 us to settle.
+xstart_pc pc_raw rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pulls pc_raw under 0.1 V against its diode; off, it leaks pA
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset
@@ -81,10 +88,19 @@ xhalf in copy vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=4 ad=2.44 as=2.44 pd=17.38
 xdiode_half_fast copy_fast_diode copy_fast_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 uA; short, so its gate falls with the tail node when fast falls
 xhalf_fast in copy_fast_diode vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=1 ad=1.32 as=1.32 pd=9.68 ps=9.68 ; width trimmed so that the fast idle is within 2.7 mV of the slow one at every corner
 
-* fast select, while fast or rst is high
+* ifb start-up
+* ifb is a 40 nA line with about 2 pF to vdd, so at power-up it starts with no V_SG and its own current would
+* need tens of microseconds to bring the tails up. While rst or fast is high it is joined to ifb_fast, whose diode
+* holds it within about 0.11 V of its level.
+xjoin_ifb_n ifb start ifb_fast vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, so it conducts at the lines' 0.5 to 0.8 V, where the pfet alone is weak
+xjoin_ifb_p ifb fast_b ifb_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=0.5 keeps its off leakage far below ifb
+
+* start-up phases: start is high while rst or fast is high, fast_b is its complement
 xselect_rst_p select_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width
 xselect_fast_p fast_b fast select_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; in series with xselect_rst_p
 xselect_fast_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xselect_rst_n fast_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xstart_n start fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter, drives five switch gates
+xstart_p start fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width
 
 .ends csa

@@ -1,4 +1,5 @@
-.subckt rail vq ib vdd vss
+.subckt rail vq rst ib vdd vss
+* rst is csa_rst: while it is high the rail's filters are bypassed, so vq comes up within the start-up sequence
 
 * bias
 * The nfet cascodes take their gate from ib, one resistor drop above the mirror diode, so it is referred to vss.
@@ -23,15 +24,17 @@ xvq_ref_diode vq_ref vq_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0
 xvq_filter0 vq_ref vq_ref_mid vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
 xvq_filter1 vq_ref_mid vq_ref_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second half of xvq_filter0
 xvq_filter_cap vss vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
+xbypass_vq_ref vq_ref rst vq_ref_quiet vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xbypass_ib
 xgate_sink_vq gate_sink vq_ref_quiet vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=3.63 as=3.63 pd=27.9 ps=27.9 ; 12.5 times xvq_ref_diode, 23 uA at tt and 24 uA at ss, -20 C (17 uA at ss, 85 C)
 
 * source bias low-pass
 * The source current is about 118 times ib, so the bias line noise would reach vq as current noise well above its budget.
 * Every mirror of ib in the rail takes the filtered copy.
-* The corner sits near 150 kHz, because the rail has no start-up control to bypass a slower filter.
+* The corner sits near 150 kHz; xbypass_ib shorts the filter while rst is high.
 xfilter0 ib_low ib_half vss sky130_fd_pr__res_high_po w=0.35 l=135 ; 0.25 Mohm in two
 xfilter1 ib_half ib_quiet vss sky130_fd_pr__res_high_po w=0.35 l=135 ; second half of xfilter0
 xfilter_cap vss ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF beside the sink gate
+xbypass_ib ib_low rst ib_quiet vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, closed only while rst is high; lvt, as the csa's, to pass 0.7 V at ss, -20 C
 cwire_gate gate vss 3f ; wire estimate, local
 
 * cascode regulation

@@ -491,9 +491,8 @@ def build_bias():
     channel = Channel(canvas, 0, nets)
     upper = fill(Row(canvas, 0, channel.top, "down", 30), [
         ("vdd", p),
-        Mos("xbypass_ifb0", p, "vdd ifb vdd vdd", 30, 20),
+        Mos("xbypass_ifb", p, "vdd ifb vdd vdd", 12, 20),
         Mos("xdiode_ifb", p, "ifb ifb vdd vdd", 2, 8),
-        Mos("xbypass_ifb1", p, "vdd ifb vdd vdd", 30, 20),
         Mos("xturn_diode_main", p, "turn_high_main turn_gate_main vdd vdd", 8, 2, lvt=True),
         Mos("xturn_pcascode_main", p, "turn_gate_main turn_main turn_high_main vdd", 24, 3, lvt=True),
         Mos("xfeed_main", p, "feed_main turn_gate_main vdd vdd", 7.5, 2, lvt=True),
@@ -536,7 +535,7 @@ def build_csa():
     """one csa without its input device, which sits in the shared row; out and fb are one net in the pair"""
     canvas = Canvas("csa")
     p, n = "p", "n"
-    nets = ["rst", "vss", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "copy_fast_diode", "vref", "vcn_raw",
+    nets = ["rst", "start", "vss", "fold", "ib_quiet", "vcn", "pb_leg", "in", "out", "copy", "copy_fast_diode", "vref", "vcn_raw",
             "ib", "fast", "select_mid", "fast_b", "ib_half", "copy_fast", "tail_fast", "tail", "ifb_fast", "ifb",
             "pc_raw", "pb_raw", "load", "pc", "pb", "vdd"]
     channel = Channel(canvas, 0, nets)
@@ -548,11 +547,12 @@ def build_csa():
         Mos("xcascode_p", p, "out pc load vdd", 48, 1, nf=4),
         Mos("xcap_pc", p, "vdd pc vdd vdd", 20, 20),
         Mos("xdiode_pb", p, "pb_raw pb_raw vdd vdd", 4, 2),
-        Mos("xleg_vcn", p, "vcn_raw pb_raw vdd vdd", 4, 2),
+        Mos("xleg_vcn", p, "vcn_raw pc_raw vdd vdd", 1, 2),
         Mos("xleg_vref", p, "vref pb_raw vdd vdd", 4, 2),
         Mos("xdiode_pc", p, "pc_raw pc_raw vdd vdd", 1, 2),
         Mos("xselect_rst_p", p, "select_mid rst vdd vdd", 0.84, 0.15),
         Mos("xselect_fast_p", p, "fast_b fast select_mid vdd", 0.84, 0.15),
+        Mos("xstart_p", p, "start fast_b vdd vdd", 0.84, 0.15),
         Mos("xtail", p, "tail ifb vdd vdd", 1, 8),
         Mos("xtail_fast", p, "tail_fast ifb_fast vdd vdd", 16, 4, nf=2),
         Mos("xtail_switch", p, "tail fast_b tail_fast vdd", 1, 0.15),
@@ -561,6 +561,7 @@ def build_csa():
         Mos("xcopy_switch", p, "copy_fast_diode fast_b copy_fast vdd", 1, 0.15),
         Mos("xcopy_fast", p, "copy_fast ifb_fast vdd vdd", 16, 4, nf=2),
         Mos("xcopy", p, "copy ifb vdd vdd", 1, 8),
+        Mos("xjoin_ifb_p", p, "ifb fast_b ifb_fast vdd", 1, 0.5),
         Mos("xclamp_high", p, "in in out vdd", 0.42, 1),
     ])
     filters = fill(Row(canvas, start + 0.3, upper.high + 1.0, "down", 0.42), [
@@ -579,16 +580,19 @@ def build_csa():
         Mos("xleg_pc", n, "pc_raw ib_quiet vss vss", 1.1, 2),
         Mos("xsink", n, "fold ib_quiet vss vss", 110, 2, nf=11),
         Mos("xcap_ib1", n, "vss ib_quiet vss vss", 20, 20),
-        Mos("xbypass_ib", n, "ib rst ib_quiet vss", 0.42, 0.15),
-        Mos("xbypass_pb", n, "pb_raw rst pb vss", 0.42, 0.15),
-        Mos("xbypass_pc", n, "pc_raw rst pc vss", 0.42, 0.15),
-        Mos("xbypass_vcn", n, "vcn_raw rst vcn vss", 0.42, 0.15),
+        Mos("xbypass_ib", n, "ib start ib_quiet vss", 0.42, 0.15, lvt=True),
+        Mos("xbypass_pb", n, "pb_raw start pb vss", 0.42, 0.15),
+        Mos("xbypass_pc", n, "pc_raw start pc vss", 0.42, 0.15),
+        Mos("xstart_pc", n, "pc_raw rst vss vss", 0.42, 1),
+        Mos("xbypass_vcn", n, "vcn_raw start vcn vss", 0.42, 0.15, lvt=True),
         Mos("xdiode_vcn", n, "vcn_raw vcn_raw vss vss", 0.42, 3),
         Mos("xcap_vcn", n, "vss vcn vss vss", 20, 20),
         Mos("xcascode_n", n, "out vcn fold vss", 40, 1, nf=4),
         Mos("xdiode_vref", n, "vref vref vss vss", 5, 1),
         Mos("xselect_fast_n", n, "fast_b fast vss vss", 0.42, 0.15),
         Mos("xselect_rst_n", n, "fast_b rst vss vss", 0.42, 0.15),
+        Mos("xstart_n", n, "start fast_b vss vss", 0.42, 0.15),
+        Mos("xjoin_ifb_n", n, "ifb start ifb_fast vss", 1, 0.5, lvt=True),
         Mos("xdiode_half", n, "copy copy vss vss", 16, 4),
         Mos("xhalf", n, "in copy vss vss", 8.4, 4),
         Mos("xhalf_fast", n, "in copy_fast_diode vss vss", 4.55, 1),

@@ -10,7 +10,7 @@
 
 .subckt channel_single det_in det_ref ref_fixed vcm vth trim0 trim1 dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 csa_rst fb_fast pd_hold pd_rst trig hold_p hold_n vdd vss
 xbias ib_csa ib_rail ib_sh ib_pd ib_disc ifb ifb_fast vdd vss bias
-xrail vq ib_rail vdd vss rail
+xrail vq csa_rst ib_rail vdd vss rail
 xcsa det_in det_ref sig ref vq csa_rst fb_fast dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 ib_csa ifb ifb_fast vdd vss csa_pair
 xshaper sig ref_fixed outp outn vcm trim0 trim1 ib_sh vdd vss shaper
 xpdet outp outn hold_p hold_n pd_hold pd_rst vcm ib_pd vdd vss hold_p hold_n pdet
