@@ -49,7 +49,7 @@ vvirtual virtual 0 0.6
 save v(sig) v(ref) v(vq) v(det_in) v(xpair.replica_in) i(vdd) i(vprobe) v(xpair.xmain_fold) v(xpair.xreplica_fold)
 save @m.xsense_main.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_replica.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsense_main.msky130_fd_pr__nfet_01v8[id] @m.xsense_replica.msky130_fd_pr__nfet_01v8[id]
-save @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id] @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id] @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id] @m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * supply rejection at 20 MHz, csas in reset
@@ -80,7 +80,7 @@ let supply_ma = -supply_a*1e3 - 2*sense_a*1e3
 
 * reset against operation: the pair's draw on vq is what the rail's source gives less its own legs and shunt
 let rail_own = @m.xrail.xtop.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrail.xreplica.msky130_fd_pr__pfet_01v8[id] + @m.xrail.xztc_src.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrail.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_draw = abs(@m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8[id]) - abs(rail_own) - @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id] - @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+let pair_draw = abs(@m.xrail.xsource_casc.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(rail_own) - @m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xrail.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran draw_reset avg pair_draw from=1.3u to=1.49u
 meas tran draw_operation avg pair_draw from=13u to=13.9u
 let vq_draw_reset_ua = 1e6*draw_reset

@@ -17,11 +17,11 @@ xcascode_p out pc load vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=7 as=7 pd=50
 * bias legs
 xleg_pb pb_leg ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 4.1 uA, V_DS 0.25 V against V_DSsat 0.23 V at tt, 0.23 V against 0.20 V at ss, -20 C
 xleg_pb_cascode pb_raw vcn_raw pb_leg vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; V_DS 0.29 V against V_DSsat 0.18 V at tt, 0.17 V against 0.16 V at ss, -20 C
-xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same size as xleg_vcn and xleg_vref
+xdiode_pb pb_raw pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA, same size as xleg_vref
 xleg_pc pc_raw ib_quiet vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; 5 uA, uncascoded because pc_raw sits at 0.34 V at tt
 xdiode_pc pc_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaves the load about 0.3 V
-* The cascode diode takes its current from the pc leg, which ib alone sets. Fed from pb_raw, as it was, it
-* formed a loop with xleg_pb_cascode that rested at zero current after a power-up from 0 V.
+* The cascode diode takes its current from the pc leg, which ib alone sets, so no leg of this bias can rest
+* at zero current: the pb leg's cascode takes its gate from this diode.
 xleg_vcn vcn_raw pc_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA, same size as xdiode_pc
 xdiode_vcn vcn_raw vcn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sets the fold at 0.375 V against the sink's V_DSsat of 0.243 V at tt, 0.307 V against 0.188 V at ss, -20 C
 xleg_vref vref pb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
@@ -53,9 +53,8 @@ xfilter_pc0 pc_raw pc_half vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 0.28 Moh
 xfilter_pc1 pc_half pc vss sky130_fd_pr__res_high_po w=0.35 l=150 ; second half of xfilter_pc0
 xbypass_pc pc_raw start pc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same size as xbypass_ib
 * At power-up pc starts at vdd with its 3 pF, and the cascode diode's leg waits for it. While rst is high this pull
-* holds pc low, so vcn and the pb leg come up at once; in the fast phase the diode brings pc back within 1 mV.
-* Without it vcn rose only at the end of the fast phase at ss, -20 C, and the outputs took 30 us to settle.
-xstart_pc pc_raw rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pulls pc_raw under 0.1 V against its diode; off, it leaks pA
+* holds pc low, so vcn and the pb leg come up at once; in the fast phase the diode brings pc back to its level.
+xstart_pc pc_raw rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds pc_raw at 0.07 to 0.08 V against its diode at tt, ss, -20 C and ff, -20 C
 xcap_pc vdd pc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF to vdd
 
 * feedback capacitor and reset

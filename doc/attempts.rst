@@ -85,4 +85,14 @@ Start-up
 4. The cascode gate's filter on poly resistors, which conduct both ways: from the operating point the outputs no longer rail, but with a 1 µs ramp ``vq`` only rises about 2 µs after ``csa_rst`` has fallen, because the rail's filtered bias and cascoded gate sink come up late. ``ifb``, a 40 nA line with about 10 pF to vdd, is still 0.15 V from its level 12 µs after the ramp, so the Krummenacher tails carry almost nothing for tens of microseconds.
 5. The fast phase from 20 to 60 cycles, in the controller and in this bench: from the operating point the outputs come within about 60 mV of their idle level at the end of the phase at tt and ss_hot, and ring with ``vq`` during it at about 1.7 MHz. The slow feedback then needs several microseconds more. Kept, since it brings the baselines into the operating window at the slow corners.
 
+6. The repair of the dead bias legs and of the slow start (design notes, "Dead bias legs after a power-up from 0 V" and "Slow start of the CSA and rail biases"): the cascode diode's leg fed from ``pc_raw``, the CSA's bypasses closed through both start-up phases (lvt where they pass the high levels), ``ifb`` on 2 pF and joined to ``ifb_fast`` through both phases, a pull on ``pc_raw`` while ``csa_rst`` is high, and the rail's filters bypassed while ``csa_rst`` is high. The bench now also compares every self-biased loop's node at the end of each run with the operating point at full supply, and every one ends within 4 mV at the four corners. The settling time is 12.7 µs at tt, 16.0 µs at ss_hot, 13.7 µs at ff_cold and 24.4 µs at ss_cold, the worse of the two ramps, in single runs and again in the whole run of commit 7521d2c. ``ifb`` comes within 1 mV 9.5 to 16 µs after the supply crosses 1.71 V, the last bias line, and the CSA outputs settle with it or, at ss_cold after the 1 µs ramp, later.
+
 The bench first released the CSAs 0.5 µs after the end of the ramp, which alone put a floor of about 5.6 µs under the 100 µs ramp's figure. The power-on reset of the bench now ends when vdda crosses 1.71 V, as the row counts from there.
+
+Power-up
+--------
+
+The row counts the events of 2, 10, 50 and 100 fC caught, held, read and released after a power-up from all nodes at zero on the 1 µs and the 100 µs ramp, the controller's start-up sequence and a first event 0.31 µs after ``fb_fast`` falls (``powerup``).
+
+1. The tree before the repair: 0 of 4 at tt on both ramps, with the CSA outputs flat and peaks of 0.01 mV.
+2. With the repair of the start-up attempt 6, in the whole run of commit 7521d2c: 4 at tt, 3 at ff_cold, 2 to 3 at ss_hot and 1 to 2 at ss_cold over the two ramps. The misses are those of the function row from the operating point in the same run: the 2 fC peak is held 1.9 mV off at ff_cold, 5.4 mV at ss_hot and 2.7 mV at ss_cold, the 10 fC peak 9% low at ss_cold after both ramps, and the 100 fC event's hold nodes are not back within 10 mV in time at ss_hot after the 100 µs ramp and at ss_cold after the 1 µs ramp.

@@ -74,7 +74,7 @@ The analog channel (``blocks/channel.spice``) has the pins below. Logic levels a
      - common mode of the shaper, detector and discriminator; driven through 10 kΩ in every testbench
    * - ``vth``
      - in
-     - ``vcm`` plus 10 mV per fC of threshold
+     - ``vcm`` plus the threshold times the channel's gain at its trim code, measured with a test pulse (10.1 mV/fC at tt, 8.3 to 12.3 mV/fC over the corners, from the run named above the results table)
      - discriminator threshold, referred to ``vcm``; driven through 10 kΩ
    * - ``trim1``, ``trim0``
      - in
@@ -87,7 +87,7 @@ The analog channel (``blocks/channel.spice``) has the pins below. Logic levels a
    * - ``csa_rst``, ``fb_fast``
      - in
      - CMOS
-     - CSA start-up phases: reset switches closed, then the raised feedback current
+     - CSA start-up phases: in both the bias filters are bypassed and the feedback tails carry ``ifb_fast``; in the first ``pc`` is also held low and the rail's filters bypassed
    * - ``pd_hold``, ``pd_rst``
      - in
      - CMOS
@@ -171,9 +171,9 @@ Start-up
 --------
 
 1. The supply rises, and the beta multiplier starts from its start-up device.
-2. ``rst_n`` is held low while the supply rises. The controller holds ``csa_rst`` high, which closes both CSAs' reset switches, and holds ``pd_rst`` high.
-3. After ``rst_n`` is released, ``csa_rst`` stays high for 20 clock cycles (0.5 µs), then ``fb_fast`` raises the CSAs' feedback current for 60 cycles (1.5 µs) so that their outputs settle to idle.
-4. The channel is then ready. The whole-channel testbench places its first event 0.28 µs after ``fb_fast`` falls, 2.26 µs after the release of ``rst_n``.
+2. ``rst_n`` is held low while the supply rises. The controller holds ``csa_rst`` and ``pd_rst`` high. While ``csa_rst`` is high the bias filters of both CSAs and of the rail are bypassed, each CSA's ``pc`` bias is held low so that its bias legs come up together, ``ifb`` is joined to ``ifb_fast`` and the feedback tails carry ``ifb_fast``.
+3. After ``rst_n`` is released, ``csa_rst`` stays high for 20 clock cycles (0.5 µs), then ``fb_fast`` keeps the tails at ``ifb_fast``, the CSAs' filters bypassed and ``ifb`` joined for 60 cycles (1.5 µs), so that the outputs settle to idle.
+4. The channel catches and holds events from the end of the sequence: the power-up testbench sends its first event 0.31 µs after ``fb_fast`` falls, 2.30 µs after the release of ``rst_n``. The bias lines, ``vq`` and both CSA outputs come within 1 mV of their final values (``vq`` within 0.25 mV) 12.7 µs after the supply crosses 1.71 V at tt and 11.5 to 24.4 µs over the corners and both ramps, ``ifb`` last among the bias lines (bench ``startup`` in the run named above the results table).
 
 Readout sequence
 ----------------
@@ -258,9 +258,9 @@ Limits of use
 
 The channel is not signed off. The rows below are unmet in the run above, and each is listed in ``signoff/pending``.
 
-- The quiet rail moves 0.5 to 0.7 mV for a 100 mV supply step, against the 0.2 mV of its own row, and its bench finds no operating point in the dc sweep of the supply at ss_cold. The channel's disturbance (0.19 to 0.28 fC) meets the specification through the trimmed dummy.
-- The threshold spread is 1.14 fC (sigma over 20 mismatch samples at tt), so a threshold below about 4 fC needs a per-channel trim of ``vth``.
-- At the slow corners the peak detector holds a 2 fC peak several mV off, so small events can fail the readout check there, and at tt the hold nodes are not back within 10 mV after a 100 fC event in time for the check (rows ``function``, ``short_trigger`` and ``reset_event``).
+- The quiet rail moves 0.52 to 0.66 mV for a 100 mV supply step (5.2 to 6.6 fC on each input), against the 0.2 mV (2 fC) of its own row. The channel's disturbance (0.19 to 0.28 fC) meets the specification through the trimmed dummy.
+- The threshold spread is 1.09 fC (sigma over 20 mismatch samples at tt), so a threshold below about 4 fC needs a per-channel trim of ``vth``.
+- At the slow corners the peak detector holds a 2 fC peak several mV off, so small events can fail the readout check there, and at tt the hold nodes are not back within 10 mV after a 100 fC event in time for the check (rows ``function``, ``short_trigger``, ``reset_event`` and ``powerup``).
 - The shaper has no pole-zero cancellation, so after an event its output undershoots (about 5 mV, 600 ns after 12.5 fC at tt). An event near the threshold that comes in that time can be missed or held wrong, as a 2.5 fC event 700 ns after a pile-up is at a 2 fC threshold (review finding F13).
-- Bias and CSA settling after the supply ramp takes longer than 5 µs.
+- After a power-up the bias lines and CSA outputs take 12.7 to 24.4 µs to settle within 1 mV, against 5 µs. The channel catches events from the end of the start-up sequence, with the peak detector's misses of the function row (row ``powerup``).
 - The crossings of process against temperature and supply found two more misses (``doc/crossings.rst``): the peak detector at ff, 85 °C and 1.71 V, and the trim range with the passives low at ss.

@@ -344,3 +344,8 @@ These findings came from a reading of the landed channel with runs of the supply
      - ngspice's per-device noise totals put the fold sinks and the input devices first at tt and the rail's devices first at ss_hot, against the model's split.
      - The trim first. The fold sink and the table of contributors are not built yet.
      - ``enc`` at every corner.
+   * - R43
+     - blocker
+     - From zero the CSA's two bias legs held each other at zero current; no event was caught after power-up.
+     - The cascode diode's leg mirrors ``pc``, set by ``ib`` alone; start-up phases drive every slow bias node.
+     - ``powerup``, ``startup``, every corner.

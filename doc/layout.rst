@@ -1,7 +1,7 @@
 Drawn core
 ==========
 
-The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the trimmed dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures about 440 x 306 µm (143,050 µm² as LVS counts it). The rail stays a schematic block.
+The drawn core is ``csa_pair``: both CSAs, their shared input row, the bias terminations and the trimmed dummy detector. ``layout/csa_pair.py`` (gdstk) draws it as three cells, ``csa_pair`` on top with ``csa`` placed twice and ``csa_bias`` once, and ``make layout`` writes ``build/layout/csa_pair.gds``. The block measures about 460 x 306 µm (140,910 µm² as signoff counts it). The rail stays a schematic block.
 
 .. figure:: csa_pair_layout.png
    :width: 100%
@@ -62,15 +62,15 @@ Checks
      - no violation
    * - lvs
      - Magic's flattened extraction against ``blocks/csa_pair.spice``, ``blocks/csa.spice``, ``blocks/csa_bias.spice`` and ``blocks/csa_dummy.spice`` in netgen
-     - devices and the 12 ports match
+     - devices and ports match
    * - pex
      - capacitance-only extraction, the netlist that the row simulates
-     - 3717 fF of wiring
+     - 4599 fF of wiring
    * - ``core_disturbance``
      - ``benches/core_step.sp`` on the extracted netlist, at most 0.5 fC at tt, ss_hot, ff_cold and ss_cold
-     - 0.381 fC at ff_cold (worst)
+     - 0.122 fC at ff_cold (worst)
 
-The results are from ``signoff run signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 81cee8f, which ended in SIGNOFF PASS with the planted fault caught. The feedback capacitors are drawn 225 fF, because the drawn input-to-output coupling adds about 25 fF to each. The figure of each corner, for the rising (1.71 to 1.81 V) and falling (1.89 to 1.79 V) steps, was:
+The results are from ``signoff run signoff/core.toml`` on the tree of commit 7521d2c, which ended in SIGNOFF PASS with the planted fault caught. The feedback capacitors are drawn 225 fF, because the drawn input-to-output coupling adds about 25 fF to each. The figure of each corner, for the rising (1.71 to 1.81 V) and falling (1.89 to 1.79 V) steps, was:
 
 .. list-table::
    :header-rows: 1
@@ -79,13 +79,13 @@ The results are from ``signoff run signoff/core.toml`` inside ``.ci/run`` on a c
    * - corner
      - ``core_disturbance``, rising / falling (fC)
    * - tt
-     - 0.031 / 0.033
+     - 0.100 / 0.085
    * - ss_hot
-     - 0.294 / 0.217
+     - 0.074 / 0.066
    * - ff_cold
-     - 0.381 / 0.236
+     - 0.122 / 0.091
    * - ss_cold
-     - 0.343 / 0.200
+     - 0.080 / 0.072
 
 Mismatch is not simulated in this configuration, and the extraction has no wire resistance.
 

@@ -60,6 +60,15 @@ Bias supply sensitivity
 Stranded cascode gate
    The fold cascode's gate filter was two triode pfets with their gates at vss. They conduct only while the diode side is well above threshold, so a gate left low when ``csa_rst`` fell stayed near 0 V, the cascode stayed off and the output went to the 1.8 V rail. The filter is now two res_high_po resistors, which conduct both ways. The cascode gate needs no megohms, since its noise reaches the output only through the fold node.
 
+Dead bias legs after a power-up from 0 V
+   Every channel bench started from the DC operating point, where the solver lands on the live state. From all nodes at zero the CSA's ``pb`` leg, whose cascode ``xleg_pb_cascode`` takes its gate from ``vcn_raw``, and the cascode diode's leg ``xleg_vcn``, a mirror of ``pb_raw``, held each other at zero current: ``vcn_raw`` stayed at 0.05 V, ``pb_raw`` within 0.08 V of vdd and ``vref`` near 0.1 V, so the fold cascode and the output load carried nothing and the ``powerup`` bench caught none of its four events at tt on either ramp. ``xleg_vcn`` now mirrors ``pc_raw``, a leg that ``ib`` alone sets, so no leg of the CSA's bias can rest at zero current.
+
+Slow start of the CSA and rail biases
+   With the legs alive, a 1 µs ramp at ss, −20 °C still left the CSA outputs drifting 30 µs later and the fold sink's gate 41 mV below its operating point. There were four causes. The nfet bypass switches that pass 0.83 V (``ib``) and 1.04 V (``vcn``) had their threshold raised by body effect and stayed off at ss, −20 °C and 1.71 V. They opened when ``csa_rst`` fell, so the fold's swing in the fast phase kicked the sink gate through its 1 pF of gate-drain capacitance into a 5 MΩ filter that barely conducts there. ``ifb``, 40 nA on 10 pF to vdd, started with no V_SG and brought the tails up only after tens of microseconds. And ``pc``, 3 pF charged by its 5 µA leg, held ``vcn`` back until the end of the fast phase. The bypasses are now closed through both start-up phases (``start``, which is rst or fast), the two that pass the high levels are lvt, ``ifb`` carries 2 pF and is joined to ``ifb_fast`` through both phases, a pull holds ``pc_raw`` low while ``csa_rst`` is high, and the rail's two filters are bypassed while ``csa_rst`` is high (rail input ``rst``). From all nodes at zero every self-biased loop and bias leg of the channel now ends within 4 mV of its operating point at the four corners, and the outputs settle 12.7 to 24.4 µs after the supply crosses 1.71 V (``startup``, single runs), ``ifb`` last. The pull on ``pc_raw`` raises ``vcn`` and the fold node while ``csa_rst`` is high, so the pair draws 9.3 to 25.7 µA more from ``vq`` in reset than in operation (``rail``, whole run of commit 7521d2c), against under 1 µA before and the 10 µA of the plan; ``vq`` still comes within 0.25 mV 2.0 to 6.6 µs after the supply crosses 1.71 V, where it took up to 9.1 µs without the pull (``startup`` at tt and ss_cold).
+
+The chip-side clock buffer in a long run
+   A ``powerup`` run of 5.9 µs at tt took 7.5 to 10 minutes, and runs of its first 2 µs without the clock, with it but without the controller's bridge, and with a damped supply or ground path showed that the sky130_fd_sc_hd clkbuf_4 switching at 40 MHz set the step, about 300 time points a cycle. Without it the same run took 78 s, and its four held peaks were within 0.2 mV of the run with it. The power-up bench feeds the board clock through 50 Ω straight to the controller's bridge; ``chain`` and ``aggressor`` keep the buffer.
+
 Fast phase at the input level
    While ``csa_rst`` is high each output sits at its input level, about 0.32 V, where the fold cascode is in triode and the CSA has a gain of a few. When ``fb_fast`` starts, most of the Krummenacher current therefore charges the 10 pF input instead of Cf, and the outputs first creep up at 0.4 V/µs and then overshoot and ring with ``vq``, whose level follows the charge that the outputs draw. With 20 fast cycles the outputs were left at 0.49 V at tt and 1.05 V at ss_hot. The fast phase now lasts 60 cycles (1.5 µs), which leaves them within about 60 mV of their idle level at tt and ss_hot at its end, and the benches with the controller place their first event 0.5 µs after it. The slow feedback then needs several more microseconds to come within 1 mV, which is why the start-up row is still missed.
 
