@@ -216,7 +216,7 @@ The table below gives the worst figure of each row at each corner, from the run 
 Curves
 ------
 
-The curves were drawn by ``make plots`` and ``make spectra`` on 2026-12-23, from runs of blocks whose devices are those of commit 93dd97a, whose results are in the table above.
+The curves were drawn by ``make plots`` and ``make spectra`` on 2026-12-23, from runs on the tree of commit 7521d2c, whose results are in the table above.
 
 .. figure:: plot_pulses.png
    :width: 70%

@@ -68,7 +68,7 @@ The transistor ENC of the same run is the ``.noise`` of ``outp − outn`` integr
 Results
 -------
 
-Every figure in this section comes from ``signoff sim signoff/channel.toml model --corner C --samples 0 --out build/wip/model/final_C`` for C in tt, ss_hot, ff_cold and ss_cold. The blocks other than the CSA pair are schematics, and the CSA pair is its extracted netlist.
+Every figure in this section comes from ``signoff sim signoff/channel.toml model --corner C --samples 0 --out build/model/C`` for C in tt, ss_hot, ff_cold and ss_cold, the model runs of ``make plots`` on the tree of commit 7521d2c. The blocks other than the CSA pair are schematics, and the CSA pair is its extracted netlist.
 
 .. list-table:: Agreement of the model with the transistors
    :header-rows: 1
@@ -79,40 +79,40 @@ Every figure in this section comes from ``signoff sim signoff/channel.toml model
      - ff_cold
      - ss_cold
    * - ENC, model (e)
-     - 1196.7
-     - 1887.2
-     - 1420.6
-     - 1435.9
+     - 1224.0
+     - 1426.6
+     - 1016.1
+     - 1175.9
    * - ENC, transistors (e)
-     - 1178.1
-     - 1789.0
-     - 1476.3
-     - 1473.6
+     - 1203.7
+     - 1366.8
+     - 1012.6
+     - 1133.7
    * - ``enc_agree_pct`` (%)
-     - 1.57
-     - 5.49
-     - 3.78
-     - 2.56
+     - 1.69
+     - 4.38
+     - 0.35
+     - 3.72
    * - held-peak gain, model (mV/fC)
-     - 9.944
-     - 8.637
-     - 11.641
-     - 8.437
+     - 10.218
+     - 8.408
+     - 12.357
+     - 8.494
    * - shaper peak per fC at 10 fC, transistors (mV/fC)
-     - 9.818
-     - 8.504
-     - 11.636
-     - 8.346
+     - 10.067
+     - 8.324
+     - 12.322
+     - 8.426
    * - peaking time, model (ns)
-     - 48.44
-     - 52.66
-     - 47.21
-     - 52.26
+     - 47.18
+     - 51.70
+     - 46.05
+     - 50.40
    * - peaking time, transistors (ns)
-     - 48.95
-     - 52.96
-     - 47.87
-     - 52.59
+     - 47.75
+     - 51.94
+     - 46.48
+     - 50.62
 
 .. list-table:: ENC contributions, model (e)
    :header-rows: 1
@@ -123,25 +123,25 @@ Every figure in this section comes from ``signoff sim signoff/channel.toml model
      - ff_cold
      - ss_cold
    * - series
-     - 987.6
-     - 336.5
-     - 92.7
-     - 433.8
+     - 1026.3
+     - 1171.8
+     - 861.6
+     - 956.4
    * - 1/f
-     - 389.3
-     - 1720.9
-     - 1344.9
-     - 1249.9
+     - 358.9
+     - 363.2
+     - 302.2
+     - 346.0
    * - parallel
-     - 211.0
-     - 186.3
-     - 248.6
-     - 156.0
+     - 212.2
+     - 208.4
+     - 234.5
+     - 167.1
    * - shaper
-     - 510.4
-     - 672.5
-     - 372.6
-     - 535.7
+     - 520.6
+     - 697.6
+     - 379.2
+     - 565.9
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -157,95 +157,95 @@ Every figure in this section comes from ``signoff sim signoff/channel.toml model
      - 3
      - 0
    * - ``dummy_pf``
-     - 9.999
-     - 11.24
-     - 8.824
-     - 11.24
+     - 10.06
+     - 10.05
+     - 9.945
+     - 10.04
    * - ``amplifier_pf``
-     - 1.775
-     - 1.747
-     - 1.815
-     - 1.816
+     - 1.781
+     - 1.76
+     - 1.821
+     - 1.834
    * - ``feedback_ff``
-     - 243.7
-     - 252.8
-     - 230.7
-     - 251.0
+     - 246.1
+     - 276.3
+     - 220.5
+     - 275.4
    * - ``open_loop_gain``
-     - 2470
-     - 1851
-     - 2488
-     - 3137
+     - 3250
+     - 1502
+     - 4016
+     - 4665
    * - ``vq_dip_mv_fc``
-     - 0.0549
-     - 0.0517
-     - 0.0518
-     - 0.0418
+     - 0.03258
+     - 0.04206
+     - 0.03671
+     - 0.04261
    * - ``series_white_nv``
-     - 2.128
-     - 0.713
-     - 0.208
-     - 0.911
+     - 2.175
+     - 2.586
+     - 1.821
+     - 2.069
    * - ``flicker_v2``
-     - 4.09e-12
-     - 7.30e-11
-     - 5.24e-11
-     - 3.82e-11
+     - 3.47e−12
+     - 3.60e−12
+     - 2.41e−12
+     - 3.24e−12
    * - ``parallel_fa``
-     - 210.2
-     - 182.1
-     - 241.1
-     - 153.5
+     - 214.5
+     - 206.1
+     - 231.3
+     - 168.3
    * - ``shaper_white_nv``
-     - 73.67
+     - 73.65
      - 90.13
-     - 60.00
-     - 73.74
+     - 59.96
+     - 73.72
    * - ``shaper_gain``
-     - 13.69
-     - 9.431
-     - 20.79
-     - 9.999
+     - 17.08
+     - 7.606
+     - 20.43
+     - 12.07
    * - ``differentiator_ns``
-     - 13.93
-     - 20.09
-     - 10.41
-     - 17.83
+     - 11.24
+     - 24.45
+     - 10.89
+     - 14.72
    * - ``integrator_ns``
-     - 22.71
-     - 20.10
-     - 26.72
-     - 20.77
+     - 22.96
+     - 17.15
+     - 25.4
+     - 20.71
    * - ``amplifier_ns``
-     - 4.673
-     - 5.823
-     - 3.914
-     - 5.922
+     - 5.073
+     - 6.068
+     - 3.767
+     - 6.169
    * - ``feedback_us``
-     - 1.462
-     - 2.014
-     - 0.988
-     - 2.278
+     - 1.438
+     - 1.999
+     - 0.9816
+     - 2.27
    * - ``pdet_slope``
-     - 0.9828
-     - 0.9827
-     - 0.9821
-     - 0.9853
+     - 0.9801
+     - 0.9816
+     - 0.9822
+     - 0.9836
    * - ``pdet_curvature_per_mv``
-     - 1.24e-05
-     - 1.37e-05
-     - 5.86e-06
-     - 2.93e-06
+     - 1.57e−05
+     - 1.54e−05
+     - 4.97e−06
+     - 4.83e−06
    * - ``pdet_offset_mv``
-     - −1.41
-     - 2.03
-     - −4.17
-     - −1.61
+     - −1.13
+     - 2.10
+     - −4.09
+     - −1.70
    * - ``pdet_droop_mv_us``
-     - 0.595
-     - 1.461
-     - 0.256
-     - 0.011
+     - 0.6314
+     - 1.517
+     - 0.4122
+     - 0.07472
 
 Long records
 ------------
@@ -253,7 +253,7 @@ Long records
 Both records use only the parameter files of the four runs above.
 
 GEM spectrum
-   The charge of an event is the sum of a Poisson number of primary electrons, each multiplied by a Polya avalanche with θ = 1, so the sum is a Gamma distribution of shape n (1 + θ). The source figures are from "Front-end electronics for GEM detectors" (Ciciriello, doctoral thesis, in Italian): 93 primary pairs per cm in Ar-CO₂ 70/30 (section 1.2.1, equation 1.3), a 3 mm drift gap of the triple-GEM geometry 3/1/2/1 mm (section 1.3.7), a triple-GEM gain of 5000 (section 2.1), and b = 1/(1 + θ) of about 0.5 for the Polya distribution (section 1.2.4, equations 1.12 and 1.13). The mean charge is 22.4 fC. The record has 10⁶ events with seed 20260 and was made by ``python3 -m goplex.spectra spectra tt=build/wip/model/final_tt ss_hot=build/wip/model/final_ss_hot ff_cold=build/wip/model/final_ff_cold ss_cold=build/wip/model/final_ss_cold --plot doc/model_spectra.png``.
+   The charge of an event is the sum of a Poisson number of primary electrons, each multiplied by a Polya avalanche with θ = 1, so the sum is a Gamma distribution of shape n (1 + θ). The source figures are from "Front-end electronics for GEM detectors" (Ciciriello, doctoral thesis, in Italian): 93 primary pairs per cm in Ar-CO₂ 70/30 (section 1.2.1, equation 1.3), a 3 mm drift gap of the triple-GEM geometry 3/1/2/1 mm (section 1.3.7), a triple-GEM gain of 5000 (section 2.1), and b = 1/(1 + θ) of about 0.5 for the Polya distribution (section 1.2.4, equations 1.12 and 1.13). The mean charge is 22.4 fC. The record has 10⁶ events with seed 20260 and was made by ``make spectra`` (``python3 -m goplex.spectra spectra tt=build/model/tt ss_hot=build/model/ss_hot ff_cold=build/model/ff_cold ss_cold=build/model/ss_cold --plot doc/model_spectra.png``) from the model runs of ``make plots`` on the tree of commit 7521d2c.
 
 .. list-table:: Held-peak spectrum of 10⁶ GEM events, model
    :header-rows: 1
@@ -264,24 +264,24 @@ GEM spectrum
      - ff_cold
      - ss_cold
    * - gain error against 10 mV/fC (%)
-     - −0.56
-     - −13.63
-     - +16.41
-     - −15.64
+     - +2.18
+     - −15.92
+     - +23.57
+     - −15.06
    * - threshold (fC)
-     - 2.001
-     - 2.303
-     - 1.699
-     - 2.342
+     - 1.949
+     - 2.365
+     - 1.600
+     - 2.326
    * - mean held peak (mV)
-     - 218.8
-     - 193.4
-     - 254.7
-     - 186.6
+     - 224.6
+     - 188.2
+     - 270.9
+     - 187.6
    * - most frequent held peak, 5 mV bins (mV)
-     - 212.5
-     - 187.5
-     - 252.5
+     - 217.5
+     - 182.5
+     - 267.5
      - 182.5
    * - events under the threshold
      - 0
@@ -294,14 +294,14 @@ GEM spectrum
      - 0
      - 0
 
-The worst ENC is 1887.2 e at ss_hot and the largest gain error is +16.41% at ff_cold. With 27.9 primary electrons on average the relative spread of the charge is 23%, so no event of the 10⁶ falls under the 2 fC threshold or above 100 fC, and the threshold cut is not exercised by this source.
+The worst ENC is 1426.6 e at ss_hot and the largest gain error is +23.57% at ff_cold. With 27.9 primary electrons on average the relative spread of the charge is 23%, so no event of the 10⁶ falls under the 2 fC threshold or above 100 fC, and the threshold cut is not exercised by this source.
 
 .. figure:: model_spectra.png
 
    Held-peak spectra of 10⁶ GEM events at the four corners, from the model.
 
 Held peak from 1 to 120 fC
-   The held peak is taken in 0.5 fC steps by ``python3 -m goplex.spectra linearity tt=build/wip/model/final_tt ss_hot=build/wip/model/final_ss_hot ff_cold=build/wip/model/final_ff_cold ss_cold=build/wip/model/final_ss_cold``. The nonlinearity is the largest residual from a straight-line fit as a share of the fitted full scale.
+   The held peak is taken in 0.5 fC steps by ``make linearity-long`` (``python3 -m goplex.spectra linearity tt=build/model/tt ss_hot=build/model/ss_hot ff_cold=build/model/ff_cold ss_cold=build/model/ss_cold``), from the model runs of ``make plots`` on the tree of commit 7521d2c. The nonlinearity is the largest residual from a straight-line fit as a share of the fitted full scale.
 
 .. list-table:: Held peak over 1 to 120 fC, model
    :header-rows: 1
@@ -312,36 +312,36 @@ Held peak from 1 to 120 fC
      - ff_cold
      - ss_cold
    * - gain, 1 to 120 fC (mV/fC)
-     - 9.973
-     - 8.661
-     - 11.660
-     - 8.441
+     - 10.256
+     - 8.433
+     - 12.375
+     - 8.502
    * - nonlinearity, 1 to 120 fC (%FS)
-     - 0.245
-     - 0.234
-     - 0.137
-     - 0.050
+     - 0.318
+     - 0.256
+     - 0.123
+     - 0.083
    * - nonlinearity, 1 to 100 fC (%FS)
-     - 0.204
-     - 0.195
-     - 0.114
-     - 0.041
+     - 0.264
+     - 0.213
+     - 0.103
+     - 0.069
    * - held peak at 1 fC (mV)
-     - 8.41
-     - 10.57
-     - 7.39
-     - 6.80
+     - 8.93
+     - 10.40
+     - 8.19
+     - 6.76
    * - held peak at 120 fC (mV)
-     - 1195.2
-     - 1041.3
-     - 1394.9
-     - 1011.3
+     - 1229.4
+     - 1014.0
+     - 1480.8
+     - 1018.5
 
 Limits of the model
 -------------------
 
-The model's only nonlinear term is the peak detector's curvature, fitted to three charges up to 100 fC. Above 100 fC it is extrapolated, and the model has no limit on the shaper's output swing, so the held peaks above 100 fC (1.39 V at 120 fC and ff_cold) are not to be trusted. The transistor nonlinearity row stays with the ``linearity`` bench.
+The model's only nonlinear term is the peak detector's curvature, fitted to three charges up to 100 fC. Above 100 fC it is extrapolated, and the model has no limit on the shaper's output swing, so the held peaks above 100 fC (1.48 V at 120 fC and ff_cold) are not to be trusted. The transistor nonlinearity row stays with the ``linearity`` bench.
 
-At the corners where the dummy differs from the 10 pF detector (ss_hot, ff_cold and ss_cold), the rail's current noise reaches the pair's output through the mismatch, with the shape of ``vq``'s response, which peaks near 1 MHz. The three-term fit takes it up mostly in the 1/f coefficient, so the split of the ENC into series and 1/f at those corners does not describe the input devices, although the total agrees with the transistors. A rail term on the measured ``vq`` spectrum is not in the model yet.
+Where the dummy differs from the detector, the rail's current noise reaches the pair's output through the mismatch, with the shape of ``vq``'s response, which peaks near 1 MHz. The three-term fit takes it up mostly in the 1/f coefficient, so the split of the ENC into series and 1/f there does not describe the input devices, although the total agrees with the transistors. A rail term on the measured ``vq`` spectrum is not in the model yet.
 
 The shaper fit leaves the product of G and τd better defined than either, so the shaper gain moves between corners by more than the shaper does. The threshold is the board setting, and the discriminator's own offset and spread are not modelled.

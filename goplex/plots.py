@@ -159,11 +159,16 @@ PLOTS = {"pulses": pulses, "peaking": peaking, "supply": supply, "enc": enc}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from make plots runs")
-    parser.add_argument("plots", nargs="*", choices=sorted(PLOTS), default=None)
+    # choices are checked here: with nargs="*" and no plot named, Python 3.11's argparse tests the empty list
+    # itself against the choices and refuses it
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(sorted(PLOTS))}; all when none is named")
     parser.add_argument("--runs", default="build/plots")
     parser.add_argument("--model-runs", default="build/model")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown plot {', '.join(unknown)}; choose from {', '.join(sorted(PLOTS))}")
     try:
         for name in arguments.plots or sorted(PLOTS):
             source = arguments.model_runs if name == "enc" else arguments.runs
