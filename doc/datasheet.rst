@@ -29,7 +29,7 @@ Block diagram
      - cascoded beta multiplier on res_high_po with a start-up circuit, and the mirrored reference currents of every block (10 µA each), and the CSAs' feedback current in the nA range with its raised start-up value
      - ``blocks/bias.spice``
    * - ``rail``
-     - quiet rail ``vq`` for both CSA input devices: a cascoded pfet current source from ``vdda`` and a slow shunt loop to ``vssa``
+     - quiet rail ``vq`` for both CSA input devices: a cascoded pfet current source from ``vdda`` and a slow shunt loop to ``vssa``; its bias filters are bypassed while ``csa_rst`` is high
      - ``blocks/rail.spice``
    * - ``csa_pair``
      - main and replica CSA (folded cascode, Krummenacher feedback, Cf = 225 fF, a reset phase in which the fast feedback holds each output at its reference), their cascoded bias and the dummy of 6 pF and five switched groups (0.25 to 4 pF); drawn

@@ -55,30 +55,30 @@ From `signoff run` of both configurations on the tree of commit 7521d2c with 8 c
 | core_disturbance | at most 0.5 | fC | 0.1 | 0.0735 | 0.122 | 0.08 | extracted core | met |
 <!-- end of results -->
 
-The channel's part of the same run took 40.1 minutes on 8 cores and 264.7 CPU minutes of user time (`time signoff run signoff/channel.toml`), the core's 1.3 minutes and 3.2 CPU minutes beside it. That is more than the 200 CPU minutes that the whole of CI may take on a 2-core machine. With all 8 cores busy a run here took about 1.5 times its time alone (`powerup` at tt: 3.3 CPU minutes alone, 5.1 in the whole run), and the benches that this change left alone took 1.4 to 1.6 times their CPU time in the previous clean-clone run (`chain` 93.1 against 64.8 minutes, `supply_step` 48.4 against 31.9); a 2-core run of the whole CI has not been made. The CPU time of each bench of the channel, summed over its corners and samples and taken from the times of its run folders, is below. The controller deck `chain` takes 93.1 of them with its own trim search, and `powerup` 19.3 with its own. `flow` runs the OpenROAD flow on two cores, so its CPU time is about twice its wall time.
+`.ci/run` on a clean clone of commit 094ae0b (the same design and benches) with an empty HOME exited 0 after 41.9 minutes on 8 cores and 266.5 CPU minutes (`time bash .ci/run`: 264.9 min of user and 1.6 min of system time), the installs, pytest and both sign-offs included, with the core's sign-off beside the channel's. That is more than the 200 CPU minutes that the whole of CI may take on a 2-core machine. With all 8 cores busy a run here took about 1.5 times its time alone (`powerup` at tt: 3.3 CPU minutes alone, 5.1 in a whole run), and the benches that this change left alone took 1.4 to 1.7 times their CPU time in the previous clean-clone run on another machine (`chain` 89.8 against 64.8 minutes, `supply_step` 53.7 against 31.9); a 2-core run of the whole CI has not been made. The CPU time of each bench of the channel in that run, summed over its corners and samples and taken from the times of its run folders, is below. The controller deck `chain` takes 89.8 of them with its own trim search, and `powerup` 15.8 with its own. `flow` runs the OpenROAD flow on two cores, so its CPU time is about twice its wall time.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `chain` | 4 | 93.1 |
-| `supply_step` | 24 | 48.4 |
-| `aggressor` | 4 | 31.7 |
-| `threshold` | 20 | 21.3 |
-| `powerup` | 4 | 19.3 |
-| `model` | 4 | 8.3 |
-| `linearity` | 4 | 8.1 |
-| `startup` | 4 | 7.8 |
-| `loop_pd` | 4 | 6.9 |
-| `rail` | 4 | 5.9 |
-| `enc` | 4 | 5.8 |
-| `peaking` | 4 | 5.7 |
-| `loop_shaper` | 4 | 4.5 |
-| `flow` | 1 | 1.5 (wall) |
-| `loop_csa` | 4 | 0.5 |
-| `power` | 1 | 0.2 |
+| `chain` | 4 | 89.8 |
+| `supply_step` | 24 | 53.7 |
+| `aggressor` | 4 | 33.9 |
+| `threshold` | 20 | 23.6 |
+| `powerup` | 4 | 15.8 |
+| `linearity` | 4 | 9.8 |
+| `startup` | 4 | 8.1 |
+| `enc` | 4 | 7.0 |
+| `loop_pd` | 4 | 6.8 |
+| `model` | 4 | 6.6 |
+| `peaking` | 4 | 6.5 |
+| `rail` | 4 | 5.0 |
+| `loop_shaper` | 4 | 4.0 |
+| `flow` | 1 | 1.2 (wall) |
+| `loop_csa` | 4 | 0.6 |
+| `power` | 1 | 0.3 |
 | `block_bias` | 4 | 0.1 |
 | `logic` | 1 | 0.0 |
 
-The channel's planted faults took 107 s after its rows.
+The channel's planted faults took 121 s after its rows.
 
 ## Status
 
