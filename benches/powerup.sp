@@ -11,7 +11,7 @@ whole channel powered up from all nodes at zero, then the controller's start-up 
 * The board clock starts when the supply ramp ends, as an oscillator on the same board supply would.
 * Until then rst_n holds the controller in its reset, which sets csa_rst and pd_rst high and fb_fast low.
 * rst_n rises 0.5 us after the ramp; the controller then holds csa_rst for 20 cycles and fb_fast for 60.
-* The first event comes 8 ns after a rising clock edge, about 0.28 us after fb_fast falls.
+* The first event comes 8 ns after a rising clock edge, about 0.31 us after fb_fast falls.
 .param release_at = {ramp + 500n}
 .param first_event = {ramp + 2795.5n}
 .param spacing = 525n

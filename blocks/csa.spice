@@ -92,7 +92,7 @@ xhalf_fast in copy_fast_diode vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=1 ad=1.32
 * need tens of microseconds to bring the tails up. While rst or fast is high it is joined to ifb_fast, whose diode
 * holds it within about 0.11 V of its level.
 xjoin_ifb_n ifb start ifb_fast vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, so it conducts at the lines' 0.5 to 0.8 V, where the pfet alone is weak
-xjoin_ifb_p ifb fast_b ifb_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=0.5 keeps its off leakage far below ifb
+xjoin_ifb_p ifb fast_b ifb_fast vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=0.5, longer than minimum, for less off leakage onto ifb's 40 nA
 
 * start-up phases: start is high while rst or fast is high, fast_b is its complement
 xselect_rst_p select_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet width

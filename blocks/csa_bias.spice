@@ -35,6 +35,6 @@ xbypass_replica vss ib_replica vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 
 * feedback bias decoupling
 * The tails' drains swing with the outputs, and ifb is a 1 Mohm node. Each tail's gate-drain overlap (about 0.3 fF)
 * carries at most 0.15 fC from a 100 fC signal, 0.1 mV on 2 pF. More capacitance would slow ifb's start.
-xbypass_ifb vdd ifb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 2 pF, ifb's corner near 90 kHz, under the shaper's band
+xbypass_ifb vdd ifb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 2 pF, ifb's corner near 90 kHz from the diode's 1.1 uS, under the shaper's band
 xbypass_ifb_fast vdd ifb_fast vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF
 .ends csa_bias

@@ -1,5 +1,6 @@
 .subckt rail vq rst ib vdd vss
-* rst is csa_rst: while it is high the rail's filters are bypassed, so vq comes up within the start-up sequence
+* rst is csa_rst: while it is high the rail's two filters are bypassed, so vq comes up with its biases rather than a
+* filter's time constant after them
 
 * bias
 * The nfet cascodes take their gate from ib, one resistor drop above the mirror diode, so it is referred to vss.
