@@ -20,6 +20,7 @@ whole channel powered up from all nodes at zero, then the controller's start-up 
 .csparam first_event = {first_event}
 .csparam spacing = {spacing}
 .csparam stop_at = {stop_at}
+.csparam gain_mv_fc = {gain_mv_fc}
 
 .include benches/include/channel.sp
 .include benches/include/controller.sp
@@ -76,6 +77,9 @@ let index = 0
 foreach charge 2 10 50 100
   let start = first_event + index*spacing
 .include benches/include/event_check.sp
+  * a dead or unsettled channel holds its own noise within 1 mV, so a peak under half the search's gain is not an event
+  let small_peak = peak_mv lt 0.5*$charge*gain_mv_fc
+  let events_held = events_held - good*small_peak
   echo powerup_event_$charge: holds $&holds peak_mv $&peak_mv held_mv $&held_mv allowed_mv $&allowed_mv returned $&returned
   let index = index + 1
 end
